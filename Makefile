@@ -1,0 +1,32 @@
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all logic measures sim test clean
+
+all: logic
+
+logic: build/logic/cuatick_test_gates.spice build/logic/cuatick_test.vvp
+
+build/logic/cuatick_test_gates.spice: rtl/cuatick_test.sv rtl/synth.ys rtl/gates_spice.py
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log rtl/synth.ys
+
+build/logic/cuatick_test.vvp: rtl/cuatick_test.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+sim: logic
+	$(SIGNOFF) sim signoff/cuatick.toml period --corner tt --samples 0
+	$(SIGNOFF) sim signoff/cuatick.toml power --corner tt --samples 0
+
+measures:
+	python3 tests/measures.py
+
+test: logic measures
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

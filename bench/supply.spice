@@ -1,0 +1,42 @@
+cuatick frequency change over the supply range
+.include ../spice/cuatick_core.spice
+
+.param vdd=1.2
+vdd vdd 0 {vdd}
+
+ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
+ren en_source en 1k
+vtest test_source 0 0
+rtest test_source test 1k
+vpht pht_source 0 0
+rpht pht_source pht 1k
+
+xcore vdd 0 en test pht clk trip cuatick_core
+cclk clk 0 20f
+
+.save v(clk) v(vdd)
+
+.control
+compose supplies values 1.08 1.2 1.32
+let periods = vector(3)
+let k = 0
+while k lt 3
+  let volts = supplies[k]
+  alterparam vdd = $&volts
+  reset
+  tran 20n 370u 0 100n
+  let half = v(vdd)[0] / 2
+  meas tran rise5 when v(clk)=$&half rise=5
+  meas tran rise9 when v(clk)=$&half rise=9
+  let periods[k] = (rise9 - rise5) / 4
+  let period_us = periods[k] * 1e6
+  echo "period_us = $&period_us"
+  let k = k + 1
+end
+
+* largest frequency over smallest, whatever the order
+let span_pct = 100 * (vecmax(periods) / vecmin(periods) - 1)
+echo "span_pct = $&span_pct"
+.endc
+
+.end

@@ -1,0 +1,57 @@
+Design review
+=============
+
+The plan of the timer was reviewed before design work started, and a second set of cases against the plan and the specification followed. Each finding below was worked as a concrete case. The table gives the failing case, its severity, the fix or the reason for none, and the run that covers it in this project.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Each test-mode ramp started on a TCLK edge, so all 16 ramps of a phase gave the same count and the difference moved only in steps of 16. A true difference of 5.2 counts read 0.
+     - high
+     - The phase block ends each ramp's discharge with its own one-shot (TRIP), so the ramps chain asynchronously to TCLK, and the logic counts TCLK continuously over 16 chained ramps.
+     - testmode bench (row testmode_counts), and the logic testbench cases with differences of 5.2, 2.6 and 1.3 counts (row logic_failures)
+   * - R2
+     - In phase B the ramp ends on a falling comparator edge. Logic that waited for a rising edge never discharged C2 and no count came out.
+     - high
+     - A ramp ends when COMP XOR PHT rises, and TRIP marks it in both phases. The first ramp end after each phase change is the start mark of the count.
+     - testmode bench, which prints no figure when SYNC does not frame 32 bits
+   * - R3
+     - A reset taken through TCLK never acts in the field, where TCLK is idle. A flop that woke holding the phase would stop CLK.
+     - high
+     - Reset is asserted asynchronously while EN or TEST is low and released through a two-stage synchroniser. The phase block gates PHT with TEST.
+     - reset test in Icarus with TCLK stopped (row logic_unknowns), and the period bench, which runs the whole timer with TEST low and PHT held high
+   * - R4
+     - The first frame ran while the bias was still settling, so NA came out 80 to 210 counts long.
+     - high
+     - The logic waits 2,048 TCLK cycles after reset before the first frame.
+     - testmode bench, which starts from EN low and reads the first frame, and the logic testbench cases on the last cycle of the wait (row logic_failures)
+   * - R5
+     - The test logic's leakage was missing from the power budget, and a bench running the logic in d_cosim cannot see it.
+     - high
+     - The logic is budgeted at 48 nW. The power bench includes the logic synthesised to the kit's cells, held in reset with TCLK idle. The flow must place fill cells only.
+     - power bench (row power_typ). The flow is not built yet and is listed as pending.
+   * - R6
+     - A nanoamp reference settling in about 55 us at tt takes 83 to 100 us at the slow corner, against the 60 us row.
+     - medium
+     - The bias is budgeted at 40 us at tt and is closed only when its bench passes at every corner.
+     - bias bench at every corner (row bias_startup)
+   * - R7
+     - The offset sensitivity of test mode is 40 counts per mV at tt, and 28 to 53 over the corners, not 50.
+     - low
+     - The sensitivity and its spread are stated per corner.
+     - the datasheet's test-mode table, which is not written yet and is listed as pending
+   * - R8
+     - With the input ramping at 13 mV/us, a 100 ns delay leaves only 1.3 mV of overdrive, and a high-gain first stage takes 0.2 to 0.3 us.
+     - medium
+     - The comparator may take up to 160 nA, and its bench is run first.
+     - comparator bench at every corner (row comparator_delay)

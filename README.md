@@ -1,0 +1,55 @@
+# cuatick
+
+Cuatick is a 32.768 kHz sleep timer for a power-management chip on IHP SG13G2. It is an RC relaxation oscillator with comparator offset cancellation, drawing under 500 nW from a 1.08 V to 1.32 V supply over 0 C to 70 C, untrimmed. A test mode exposes the comparator offset and the current mismatch that the swap hides from a tester that measures only the period.
+
+One comparator, two matched 50 nA current sources and two 3.8 pF capacitors share one 3.99 MOhm resistor. In phase 0, source 1 charges C1 on node V1 while source 2 develops the threshold I2·R across the resistor on node V2; in phase 1 the roles swap. The comparator output is the phase itself, so no flip-flop sits in the loop. With C1 = C(1+α), C2 = C(1−α), I1 = I(1−β), I2 = I(1+β) and an offset Vos, the half periods keep the offset while the full period cancels it to first order:
+
+    t0 = (I2·R + Vos)·C1/I1 + td        t1 = (I1·R − Vos)·C2/I2 + td
+    T  = t0 + t1 ≈ 2RC·(1 + 2αβ + (Vos/IR)·(α+β)) + 2td
+
+This follows *An RC Oscillator With Comparator Offset Cancellation* (A. Paidimarri et al., IEEE Journal of Solid-State Circuits, vol. 51, no. 8, 2016), Section II.
+
+## Block diagram
+
+    EN ──► bias ──PBIAS,PCAS──► sources ──I1──► V1 ──┬──────────► comparator(+) ──COMP──► phase ──► CLK
+                                         └─I2──► V2 ──┼──────────► comparator(−)             ▲ │ │
+                                                      switches ◄── S1..S6 ◄──────────────────┘ │ │
+                                           C1, C2 ◄───┘  └──► R (rppd + rhigh)                 │ TRIP
+    TEST ───────────────────────────────────────────────────────────────────────────────► phase │
+    TCLK, EN, TEST ──► test logic (SystemVerilog) ──PHT──────────────────────────────────► phase │
+                            ▲        └──► SDO, SYNC                                              │
+                            └────────────────────────────────────────────────────────────────────┘
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+`make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic, runs the tests of the benches' own measurements, and then runs `signoff run` on every configuration in signoff/. `make test` is the project's test command, and `.ci/run` calls it.
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with XSPICE d_cosim and Icarus), Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.08 V to 1.32 V |
+| VSS | ground | |
+| EN | input | high runs the timer; low turns every current off and discharges both capacitors |
+| TEST | input | high selects test mode (held phases and counting) |
+| TCLK | input | 16.384 MHz tester clock, used only in test mode and idle low otherwise |
+| CLK | output | 32.768 kHz clock, equal to the phase; in test mode it carries TRIP |
+| SDO | output | the two counts, MSB first, 16 bits each, changing on the rising TCLK edge |
+| SYNC | output | high while SDO carries the 32 count bits |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file: cuatick_bias, cuatick_sources, cuatick_switches, cuatick_resistor, cuatick_caps, cuatick_comparator, cuatick_phase, and the analog top level cuatick_core |
+| rtl/ | the test logic (cuatick_test.sv), its Yosys script and the converter that writes the gate netlist as a SPICE subcircuit |
+| bench/ | ngspice testbenches, the Icarus testbenches of the logic, and the decoder of the test-mode frame |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| tests/ | tests of the benches' measurements (tests/cases) and the planted faults (tests/faults) |
+| doc/ | design review and design notes |

@@ -5,7 +5,9 @@ cuatick test-mode counts against the half periods of normal mode
 vdd vdd 0 {vdd}
 
 * the logic runs in Icarus, compiled by make logic
-.model test_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cuatick_test.vvp"]
+* Icarus cannot step back in time. Its outputs take 50 ns, more than any time step
+* here (TCLK edges every 30.5 ns), so ngspice never has to cut a step back behind them.
+.model test_logic d_cosim simulation="ivlng" delay=50n sim_args=["$ROOT/build/logic/cuatick_test.vvp"]
 * one threshold, because a bridge between two levels hands an X to the synchroniser
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}

@@ -55,3 +55,31 @@ Findings on the plan
      - medium
      - The comparator may take up to 160 nA, and its bench is run first.
      - comparator bench at every corner (row comparator_delay)
+
+Cases against the plan and the specification
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With nominal devices, offset and mismatch are zero, so NA − NB and the expected difference are both near zero. A test mode with PHT stuck at 0 would read 0 and still meet the 3-count row, which is exactly the die that test mode must expose.
+     - high
+     - The testmode bench runs normal mode and then test mode in one transient, so both see the same devices. The project's own row testmode_counts_mismatch runs it on fixed mismatch samples.
+     - testmode bench, rows testmode_counts and testmode_counts_mismatch
+   * - C2
+     - An error or drift figure taken with its sign meets a lone maximum when the error is negative, such as a fourth period 5% short giving −5 against 1.
+     - high
+     - Every error and drift figure is a magnitude: cycle4_error_pct, drift_pct (the largest over the temperature points against 27 C), span_pct and count_error. The model's period_error_pct must be written the same way when the model is built.
+     - measurement tests in tests/cases with negative errors beyond the limit in both directions (startup, tempco, supply, testmode)
+   * - C3
+     - With a systematic offset of 1.5 mV on a 13 mV/us ramp, a delay of 200 ns reads 85 ns on one edge and 315 ns on the other when measured from equal inputs, so a bench that measures one edge passes.
+     - medium
+     - The comparator bench finds the comparator's own DC trip point on the same devices, ramps each input in turn, measures both output edges from that trip point, and prints the larger delay.
+     - comparator bench (row comparator_delay) and its measurement tests with the rise or the fall slower and with offsets of both signs

@@ -17,3 +17,31 @@ The test-mode one-shot first gave 0.24 us instead of about 1 us. The starved pul
 ## Time step too small on the control inputs
 
 The whole timer stopped within the first two periods with "timestep too small" at node en or test, which are driven through 1 kOhm. The default absolute current tolerance of 1 pA is coarse for nanoamp branches. Setting abstol to 0.1 pA and chgtol to 1e-17 C (or gmin to 1e-15) lets every run finish, and these options are given to every simulation.
+
+## Bias reference leaked at the fast corner
+
+With EN low the reference first drew 12 nA to 48 nA at ff, 1.32 V, 70 C, because a low-voltage NMOS with its gate at 0 V and the full supply across it leaks about 2 nA there, and the wide NMOS of the beta multiplier leaked through the resistor. A switch under the resistor, no enable inverter, and PCAS gated by the start-up node brought the off current to 6.6 nA at fast and 0.4 nA at tt. An NMOS pull-down on the NMOS gate line leaked about 1 nA into a 10 nA node and moved the fast-corner current by 5%, so it was removed.
+
+## Bias start-up overshoot and bootstrapping
+
+PCAS first overshot to 0.67 V against 0.49 V final, because its diode was released before the sink ran. It is now held at VSS until the start-up pulse ends. The start-up node bootstrapped to 1.58 V at fast through the injector's gate capacitance, which was cured by a longer injector, a smaller precharge device and a shorter pulse. The pulse length is a compromise: a short pulse leaves a slow self-growth phase, and a 120 um detector overshot by up to four times at fast. A 20 um detector gives no overshoot at any corner. Without the injector the reference still starts from leakage, but takes 107 us at the slow corner, which the planted fault startup_injector_grounded reproduces.
+
+## Comparator too slow on the real ramp
+
+A classic mirror-loaded first stage took 330 ns to 500 ns, because its output sat at ground and had to slew about 0.2 V on nanoamps of signal current. Loads of half mirror and half diode keep the first-stage output near its trip level with a gain of about 1.6. The Miller capacitance of a second-stage NMOS with a gain of about 30 loaded that node with 16 fF against 3 fF of its own, so the second stage was cut to two small units. A cascoded second stage removed the Miller load but raised the gain to about 600 and the delay above 400 ns, so it was dropped. A single output inverter gave COMP edges of 100 ns to 200 ns and 45 nA to 70 nA of crossover current, so a long-legged inverter and a small buffer drive COMP.
+
+## Comparator offset from mixed load units
+
+Load units 0.15 um wide have an intrinsic gain near 56, and mixing them with a 0.6 um second-stage device gave an offset of −13 mV to +25 mV over the corners. Identical 0.22 um by 0.25 um units, with the second-stage unit count set for the drain-bias effect, removed it.
+
+## Test-mode ramp ends lost in d_cosim
+
+NA and NB first came out 17 ramps long. An ADC bridge with a gap between its low and high thresholds outputs an unknown value on a slow edge, and an unknown TRIP caught by the synchroniser loses the ramp end in the logic. The bridges now have one threshold at VDD/2.
+
+## ngspice control-section comparisons
+
+In a .control section a bare `>` redirects output, so `let bit = level > threshold` wrote a file instead of comparing. Comparisons in the benches use `gt` and `lt`.
+
+## Phase flipped back during the swap
+
+At ff, 1.32 V and 27 C the clock showed an extra pulse on every falling edge, which halved the period read by the tempco bench. COMP was still at about 0.5 V when the phase block's input stage switched, and opening S2 and S3 kicked both ramp nodes down by about 30 mV with a few millivolts of difference between them. COMP rose back to 0.62 V for 4 ns and the phase followed it. The race depended on which of COMP's two inverters carried the test-mode gate, so it came and went with PHT. The phase is now held by a latch that closes on every phase change and opens again about 20 ns later, when a delayed copy of the phase agrees with it, so COMP is ignored while the swap settles.

@@ -72,7 +72,7 @@ Cases against the plan and the specification
      - With nominal devices, offset and mismatch are zero, so NA − NB and the expected difference are both near zero. A test mode with PHT stuck at 0 would read 0 and still meet the 3-count row, which is exactly the die that test mode must expose.
      - high
      - The testmode bench runs normal mode and then test mode in one transient, so both see the same devices. The project's own row testmode_counts_mismatch runs it on fixed mismatch samples.
-     - testmode bench, rows testmode_counts and testmode_counts_mismatch
+     - testmode bench, rows testmode_counts and testmode_counts_mismatch. Both rows are still open at about 12 counts of systematic error, and are listed as pending.
    * - C2
      - An error or drift figure taken with its sign meets a lone maximum when the error is negative, such as a fourth period 5% short giving −5 against 1.
      - high

@@ -2,7 +2,7 @@
 
 Cuatick is a 32.768 kHz sleep timer for a power-management chip on IHP SG13G2. It is an RC relaxation oscillator with comparator offset cancellation, drawing under 500 nW from a 1.08 V to 1.32 V supply over 0 C to 70 C, untrimmed. A test mode exposes the comparator offset and the current mismatch that the swap hides from a tester that measures only the period.
 
-One comparator, two matched 50 nA current sources and two 3.8 pF capacitors share one 3.99 MOhm resistor. In phase 0, source 1 charges C1 on node V1 while source 2 develops the threshold I2·R across the resistor on node V2; in phase 1 the roles swap. The comparator output is the phase itself, so no flip-flop sits in the loop. With C1 = C(1+α), C2 = C(1−α), I1 = I(1−β), I2 = I(1+β) and an offset Vos, the half periods keep the offset while the full period cancels it to first order:
+One comparator, two matched 50 nA current sources and two 3.8 pF capacitors share one 3.99 MOhm resistor. In phase 0, source 1 charges C1 on node V1 while source 2 develops the threshold I2·R across the resistor on node V2. In phase 1 the roles swap. The comparator output is the phase itself, so no flip-flop sits in the loop. With C1 = C(1+α), C2 = C(1−α), I1 = I(1−β), I2 = I(1+β) and an offset Vos, the half periods keep the offset while the full period cancels it to first order:
 
     t0 = (I2·R + Vos)·C1/I1 + td        t1 = (I1·R − Vos)·C2/I2 + td
     T  = t0 + t1 ≈ 2RC·(1 + 2αβ + (Vos/IR)·(α+β)) + 2td
@@ -22,7 +22,25 @@ This follows *An RC Oscillator With Comparator Offset Cancellation* (A. Paidimar
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists with estimated wire loads, as `signoff run signoff/cuatick.toml` printed them in the run on commit 9d7d52c (corners tt at 1.2 V and 27 C, slow at ss, 1.08 V, 0 C with wcs passives, fast at ff, 1.32 V, 70 C with bcs passives). No block is drawn or extracted yet, so the rows that the specification marks as extracted are met only on the schematic.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| frequency (kHz) | 29.49 to 36.04 at tt | 32.62 | | | met |
+| frequency at every corner (kHz) | 21.30 to 44.24 | 32.62 | 26.68 | 40.73 | met |
+| duty cycle (%) | 45 to 55 at tt | 49.85 | | | met |
+| drift over 0 C to 70 C (%) | at most 2 | 0.096 | 0.158 | 0.043 | met |
+| change over 1.08 V to 1.32 V at 27 C (%) | at most 0.5 | 0.028 | 0.028 | 0.068 | met |
+| period sigma over 30 mismatch samples | at most 0.003 | 0.00050 on 29 samples, one sample stops | | | open |
+| fourth period against the final one (%) | at most 1 | 1.2e-6 | 8.8e-7 | 1.5e-5 | met |
+| power, test logic in reset (nW) | at most 500 at tt | 424 | | | met |
+| test-mode count error (counts) | at most 3 | 13.7 | 14.2 | 10.8 | open |
+| test-mode count error on three mismatch samples (counts) | at most 3 | 9.5 to 15.7 | | | open |
+| comparator delay (% of the half period) | at most 1 | 0.56 | 0.53 | 0.57 | met |
+| bias settling after EN (us) | at most 60 | 24.5 | 27.7 | 18.1 | met |
+| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
+
+The model, its Allan deviation, the logic flow and its slack, the drawn blocks and the datasheet are not built yet. They and the three open rows are listed in signoff/pending with their reasons. That run ended in SIGNOFF FAIL, because the three open rows were not listed yet.
 
 ## Use
 

@@ -45,3 +45,11 @@ In a .control section a bare `>` redirects output, so `let bit = level > thresho
 ## Phase flipped back during the swap
 
 At ff, 1.32 V and 27 C the clock showed an extra pulse on every falling edge, which halved the period read by the tempco bench. COMP was still at about 0.5 V when the phase block's input stage switched, and opening S2 and S3 kicked both ramp nodes down by about 30 mV with a few millivolts of difference between them. COMP rose back to 0.62 V for 4 ns and the phase followed it. The race depended on which of COMP's two inverters carried the test-mode gate, so it came and went with PHT. The phase is now held by a latch that closes on every phase change and opens again about 20 ns later, when a delayed copy of the phase agrees with it, so COMP is ignored while the swap settles.
+
+## Comparator stuck high in one mismatch sample
+
+In the sign-off run on commit 9d7d52c, mismatch sample 30 of the period bench started in phase 1 and never left it. V2 ramped past V1 and on to the supply while COMP stayed high. With all of the tail current, the first-stage output rose only to 0.245 V, which was not enough for the second-stage NMOS to pull its output down against the PBIAS load. The first-stage diode and the second-stage NMOS are units of 0.22 um by 0.25 um, so their threshold mismatch is tens of millivolts and can undo the current ratio between them. The other 29 samples give a period sigma of 0.050%. The comparator is being reworked with larger units and a load on PBIAS that does not change with its state, and the row stays open until then.
+
+## Test-mode counts about 12 counts high
+
+The testmode bench reads NA − NB about 12 counts above 16·fT·(t0 − t1) at every corner and on three mismatch samples whose differences span −1267 to +1305 counts, so the error is systematic and does not scale with the difference. It is about 50 ns a ramp between the two modes. An earlier comparator kicked PBIAS by 28 mV at each decision and made t1 3 us longer than t0 in normal mode, while in test mode the two kicks of each ramp (at the ramp end and after the discharge) nearly cancel. The present comparator still kicks PBIAS by about 2 mV, which is the suspected cause of the remaining error. This has not been confirmed by a run, and the rows stay open.

@@ -22,7 +22,7 @@ This follows *An RC Oscillator With Comparator Offset Cancellation* (A. Paidimar
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads, as `signoff run signoff/cuatick.toml` printed them in the run on commit 9d7d52c (corners tt at 1.2 V and 27 C, slow at ss, 1.08 V, 0 C with wcs passives, fast at ff, 1.32 V, 70 C with bcs passives). No block is drawn or extracted yet, so the rows that the specification marks as extracted are met only on the schematic.
+All figures are from the schematic netlists with estimated wire loads, as `signoff run signoff/cuatick.toml` printed them when `.ci/run` ran on a fresh clone of commit d35a642 (corners tt at 1.2 V and 27 C, slow at ss, 1.08 V, 0 C with wcs passives, fast at ff, 1.32 V, 70 C with bcs passives). No block is drawn or extracted yet, so the rows that the specification marks as extracted are met only on the schematic.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -36,11 +36,11 @@ All figures are from the schematic netlists with estimated wire loads, as `signo
 | power, test logic in reset (nW) | at most 500 at tt | 424 | | | met |
 | test-mode count error (counts) | at most 3 | 13.7 | 14.2 | 10.8 | open |
 | test-mode count error on three mismatch samples (counts) | at most 3 | 9.5 to 15.7 | | | open |
-| comparator delay (% of the half period) | at most 1 | 0.56 | 0.53 | 0.57 | met |
+| comparator delay (% of the half period) | at most 1 | 0.57 | 0.52 | 0.64 | met |
 | bias settling after EN (us) | at most 60 | 24.5 | 27.7 | 18.1 | met |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 
-The model, its Allan deviation, the logic flow and its slack, the drawn blocks and the datasheet are not built yet. They and the three open rows are listed in signoff/pending with their reasons. That run ended in SIGNOFF FAIL, because the three open rows were not listed yet.
+The model, its Allan deviation, the logic flow and its slack, the drawn blocks and the datasheet are not built yet. They and the three open rows are listed in signoff/pending with their reasons, and that run ended in SIGNOFF OPEN.
 
 ## Use
 

@@ -53,3 +53,11 @@ In the sign-off run on commit 9d7d52c, mismatch sample 30 of the period bench st
 ## Test-mode counts about 12 counts high
 
 The testmode bench reads NA − NB about 12 counts above 16·fT·(t0 − t1) at every corner and on three mismatch samples whose differences span −1267 to +1305 counts, so the error is systematic and does not scale with the difference. It is about 50 ns a ramp between the two modes. An earlier comparator kicked PBIAS by 28 mV at each decision and made t1 3 us longer than t0 in normal mode, while in test mode the two kicks of each ramp (at the ramp end and after the discharge) nearly cancel. The present comparator still kicks PBIAS by about 2 mV, which is the suspected cause of the remaining error. This has not been confirmed by a run, and the rows stay open.
+
+## Icarus stepped back in time under d_cosim
+
+The first testmode runs printed "time reversal in Icarus Shim VPI" at each PHT change and all through the shift of the frame, which voids the run. d_cosim cannot abandon a time step. When the logic changed an output inside an analog step, ngspice cut the step back to the event, and a rejected retry then asked Icarus for a time before the one it had reached. The logic's outputs now take 50 ns, which is more than any analog step here because TCLK edges come every 30.5 ns, so d_cosim schedules them directly. SDO and SYNC also stay digital, and the frame is written with eprint and decoded by bench/testmode_counts.py.
+
+## Power bench too slow with the kit cells
+
+With the 213 cells of the test logic in the netlist, every time point cost about 85 ms, and the first power bench (400 us with a 40 ns step) ran for more than 14 minutes without finishing. The bench now averages over whole periods 3 and 4, ends at 190 us and lets the step grow to 200 ns between edges. It finishes in about 12 minutes at tt, and the logic has a supply of its own so that its share is printed too.

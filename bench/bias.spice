@@ -8,7 +8,7 @@ vload vload 0 pwl(0 0 1u {vdd})
 ven endrive 0 pwl(0 0 5u 0 5.005u {vdd})
 ren endrive en 1k
 
-xbias vdd 0 en pbias pcas cuatick_bias
+xbias vdd 0 en pbias pcas pbiasc cuatick_bias
 xsources vload pbias pcas out1 out2 cuatick_sources
 
 * resistor nodes, 3.99 MOhm of rppd each
@@ -17,8 +17,8 @@ xload1 rnode1 0 0 rppd w=0.5u l=7858u
 xload2 out2 0 0 rppd w=0.5u l=7858u
 
 * comparator tail and pbias wire
-xtail1 tail pbias vload vload sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtail2 tail pbias vload vload sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail1 tail pbiasc vload vload sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail2 tail pbiasc vload vload sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vtail tail 0 0.6
 cwire pbias 0 50f
 

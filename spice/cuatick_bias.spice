@@ -1,4 +1,4 @@
-.subckt cuatick_bias VDD VSS EN PBIAS PCAS
+.subckt cuatick_bias VDD VSS EN PBIAS PCAS PBIASC
 
 * beta multiplier
 * left mirror, 1/207 of the unit, about 9 nA
@@ -32,6 +32,17 @@ xmse INJECT EN NBIAS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 * its length sets the pulse, long enough for slow and short enough to avoid overshoot at fast.
 xmd START NBIAS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* comparator bias branch
+* six sink units of the nbias diode, about 54 nA into one pbiasc diode unit
+xmnc1 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnc2 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnc3 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnc4 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnc5 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnc6 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpc PBIASC PBIASC VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * disable
 xmpe1 PBIAS EN VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpe4 PBIASC EN VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends

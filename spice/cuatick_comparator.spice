@@ -1,8 +1,8 @@
-.subckt cuatick_comparator VDD VSS EN PBIAS INP INN COMP
+.subckt cuatick_comparator VDD VSS EN PBIASC INP INN COMP
 
 * tail, two bias units for 100 nA
-xtail1 tail PBIAS VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtail2 tail PBIAS VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail1 tail PBIASC VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail2 tail PBIASC VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair, weak inversion at 50 nA each, one shared well
 xm1 mirror INN tail tail sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -23,7 +23,7 @@ xm5b stage2 stage1 VSS VSS sg13_lv_nmos w=0.22u l=0.25u as=0.0748p ad=0.0748p ps
 * xm6 keeps the w/l of the bias unit at a sixteenth of its gate area. It drops into
 * triode whenever stage2 goes high, and two full units there kicked PBIAS by about
 * 20 mV in the comparator bench, which would also move the source pair currents.
-xm6 stage2 PBIAS VDD VDD sg13_lv_pmos w=0.25u l=8u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xm6 stage2 PBIASC VDD VDD sg13_lv_pmos w=0.25u l=8u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * output inverter with long-channel legs
 * stage2 crosses the threshold slowly, so the long devices cap the crossover current

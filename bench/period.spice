@@ -17,7 +17,7 @@ xcore vdd 0 en test pht clk trip cuatick_core
 cclk clk 0 20f
 
 .save v(clk) i(vdd)
-.tran 20n 400u 0 100n
+.tran 20n 340u 0 100n
 
 * periods 5 to 8, the phase-1 half is CLK high
 .meas tran rise5 when v(clk)={vdd/2} rise=5

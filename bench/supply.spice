@@ -24,7 +24,7 @@ while k lt 3
   let volts = supplies[k]
   alterparam vdd = $&volts
   reset
-  tran 20n 370u 0 100n
+  tran 20n 340u 0 100n
   let half = v(vdd)[0] / 2
   meas tran rise5 when v(clk)=$&half rise=5
   meas tran rise9 when v(clk)=$&half rise=9

@@ -30,7 +30,7 @@ cclk clk 0 20f
 
 .control
 save v(vdd) v(clk)
-tran 20n 1300u 0 40n
+tran 20n 1180u 0 40n
 let threshold = v(vdd)[0] / 2
 
 * normal-mode half periods, periods 3 to 6, all before TEST rises

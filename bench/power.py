@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Average power with the test logic in reset: the timer and the logic run as two transients and are summed.
+
+The 213 logic cells make every time point of a transient about 85 ms, and their inputs are static in
+normal mode, so the logic gets a short transient of its own instead of sharing the timer's."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = {"timer_nw": ROOT / "bench" / "power.spice", "logic_nw": ROOT / "bench" / "power_logic.spice"}
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?\s*$|no such vector", re.I | re.M)
+
+
+def compose(deck, header, netlist, vdd):
+    """The deck with signoff's models and cells in place of its own includes, the supply last so that it wins."""
+    lines = [deck.read_text().split("\n")[0], f".include {header}", f".include {netlist}"]
+    for line in deck.read_text().split("\n")[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".include" and line.split()[1].endswith("cuatick_core.spice"):
+            # the blocks that cuatick_core includes are signoff's cells, so only its own subcircuit is taken
+            core = (ROOT / "spice" / "cuatick_core.spice").read_text().split("\n")
+            lines += [text for text in core if not text.lower().startswith(".include")]
+        elif word == ".include":
+            lines.append(f".include {(deck.parent / line.split()[1]).resolve()}")
+        elif word == ".end":
+            continue
+        else:
+            lines.append(line)
+    lines += [f".param vdd={vdd}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text, folder):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, errors="replace",
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or TROUBLE.search(log):
+        raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
+    values = re.findall(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", log)
+    if len(values) != 1:
+        raise RuntimeError(f"{name}: printed {len(values)} times")
+    return float(values[0])
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"]
+        kit = Path(os.environ["PDK_ROOT"])
+    except KeyError as missing:
+        print(f"power: {missing} is not set", file=sys.stderr)
+        return 1
+    models = kit / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {models / name}" for name in OSDI)]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    try:
+        timer = simulate("timer_nw", compose(DECKS["timer_nw"], header, netlist, vdd), folder)
+        logic = simulate("logic_nw", compose(DECKS["logic_nw"], header, kit / STANDARD_CELLS, vdd), folder)
+    except (OSError, RuntimeError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+    print(f"timer_nw = {timer:.4f}")
+    print(f"logic_nw = {logic:.4f}")
+    print(f"power_nw = {timer + logic:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

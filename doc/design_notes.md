@@ -52,7 +52,14 @@ In the sign-off run on commit 9d7d52c, mismatch sample 30 of the period bench st
 
 ## Test-mode counts about 12 counts high
 
-The testmode bench reads NA − NB about 12 counts above 16·fT·(t0 − t1) at every corner and on three mismatch samples whose differences span −1267 to +1305 counts, so the error is systematic and does not scale with the difference. It is about 50 ns a ramp between the two modes. An earlier comparator kicked PBIAS by 28 mV at each decision and made t1 3 us longer than t0 in normal mode, while in test mode the two kicks of each ramp (at the ramp end and after the discharge) nearly cancel. The present comparator still kicks PBIAS by about 2 mV, which is the suspected cause of the remaining error. This has not been confirmed by a run, and the rows stay open.
+The testmode bench read NA − NB about 12 counts above 16·fT·(t0 − t1) at every corner and on three mismatch samples whose differences spanned −1267 to +1305 counts, so the error was systematic. The cause was shown with two runs of the testmode bench at tt, with the bias lines saved and measured (scratch copies of bench/testmode.spice, run with `signoff sim signoff/cuatick.toml testmode --corner tt`).
+
+| Run | PBIAS, phase 1 against phase 0 in normal mode | PBIAS peak to peak, test phase A | PBIAS peak to peak, test phase B | count_error |
+|---|---|---|---|---|
+| commit 9b3dc00, comparator tail and second-stage load on PBIAS | 382 uV | 155 uV | 842 uV | 13.7 |
+| commit 6701baf, the same comparator on its own branch PBIASC | 0.2 uV | 3.4 uV | 4.9 uV | 0.57 |
+
+The comparator's second-stage load sat on the source pair's gate line and drew a different current in each output state. In normal mode the comparator changes state once a half period, so each ramp ran while PBIAS settled towards the other phase's level. In test mode the two decisions of a ramp fall within one TRIP pulse, so the ramp runs on an undisturbed PBIAS. The comparator is now biased only from PBIASC, a diode branch of its own, and PBIAS carries the source mirror gates and the bias diode alone. In the second run PBIASC itself still moved by 1.9 mV peak to peak in phase B, which the remade comparator must bring under 0.3 mV.
 
 ## Icarus stepped back in time under d_cosim
 

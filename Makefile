@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic measures sim test clean
+.PHONY: all logic layout picture measures sim test clean
 
 all: logic
 
@@ -16,6 +17,14 @@ build/logic/cuatick_test.vvp: rtl/cuatick_test.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
+# drawn in under a second, so always redrawn
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/cuatick_layout.py build/gds/cuatick_timing.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/cuatick_picture.py build/gds/cuatick_timing.gds doc/cuatick_timing.png
+
 sim: logic
 	$(SIGNOFF) sim signoff/cuatick.toml period --corner tt --samples 0
 	$(SIGNOFF) sim signoff/cuatick.toml power --corner tt --samples 0
@@ -23,7 +32,7 @@ sim: logic
 measures:
 	python3 tests/measures.py
 
-test: logic measures
+test: logic layout measures
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

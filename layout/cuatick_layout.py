@@ -161,52 +161,68 @@ def mirrored(block, layer, points, width=None):
 def draw_sources():
     block = Block("cuatick_sources")
 
-    # mirror devices side by side between dummies, cascodes likewise
-    mirror = [Mos(block, "pmos", 1, 32, 16.34, 1.2 * side, flip_y=side < 0) for side in (1, -1)]
-    mirror_dummy = [Mos(block, "pmos", 1, 32, 16.34, 3.6 * side, flip_y=side < 0) for side in (1, -1)]
-    cascode = [Mos(block, "pmos", 2, 2, 35.02, 1.4 * side, flip_y=side < 0) for side in (1, -1)]
-    cascode_dummy = [Mos(block, "pmos", 2, 2, 35.02, 4.2 * side, flip_y=side < 0) for side in (1, -1)]
+    # Mirror units in one column, A B B A between dummies, with the axis between the two B units.
+    # A common centroid cannot also be a mirror image, so only the cascodes and V1, V2 are mirrored.
+    column = [("dummy", 5.0), ("xm1b", 3.0), ("xm2a", 1.0), ("xm2b", -1.0), ("xm1a", -3.0), ("dummy", -5.0)]
+    units = [Mos(block, "pmos", 1, 16, 8.34, y, flip_y=y < 0) for _, y in column]
+    unit = {name: device for (name, _), device in zip(column, units)}
 
-    # one gate contact on the axis for each pair
-    for pair in (mirror, cascode):
-        x = pair[0].gate.center().x
-        block.box("poly", x - 0.5, pair[1].gate.top, x + 0.5, pair[0].gate.bottom)
+    # cascodes and their dummies beside the column
+    cascode_x = 20.0
+    cascode = [Mos(block, "pmos", 2, 2, cascode_x, 1.4 * side, flip_y=side < 0) for side in (1, -1)]
+    cascode_dummy = [Mos(block, "pmos", 2, 2, cascode_x, 4.2 * side, flip_y=side < 0) for side in (1, -1)]
+
+    # one gate contact on the axis for each group
+    for bottom, top in ((unit["xm1a"], unit["xm1b"]), (cascode[1], cascode[0])):
+        x = top.gate.center().x
+        block.box("poly", x - 0.5, bottom.gate.top, x + 0.5, top.gate.bottom)
         block.box("cont", x - 0.08, -0.08, x + 0.08, 0.08)
         block.box("m1", x - 0.15, -0.16, x + 0.15, 0.16)
 
-    # mid nodes
-    for device, top in zip(mirror, cascode):
-        y = device.active.center().y
-        block.wire("m1", [(device.b.center().x, y), (top.a.center().x, y)], 0.3)
+    # left ends: MID2A between the B units, MID1A around it
+    left = unit["xm2a"].a.center().x
+    block.wire("m1", [(left, 1.0), (left, -1.0)], 0.3)
+    block.wire("m1", [(left, 3.0), (-0.8, 3.0), (-0.8, -3.0), (left, -3.0)], 0.3)
 
-    # supply: left column, rails above and below, dummies tied to them
+    # Right ends: MID1 and MID2 to the cascodes. The metal here is its own mirror image to keep
+    # V1 and V2 balanced, so MID2 has a spur down to y = -3 and each supply end has a short stub.
+    right = unit["xm2a"].b.center().x
+    for y, end in ((3.0, 17.3), (1.0, 16.8), (-1.0, 17.3), (-3.0, 16.8)):
+        block.wire("m1", [(right, y), (end, y)], 0.3)
+    for side in (1, -1):
+        block.wire("m1", [(17.3, 1.0 * side), (17.3, 3.0 * side)], 0.3)
+        block.wire("m1", [(17.3, 1.4 * side), (cascode[0].a.center().x, 1.4 * side)], 0.3)
+
+    # supply: rails above and below, a column at each end
     rail = 6.3
-    for x in (-0.6, 37.5):
+    east = cascode_x + 2.48
+    for x in (-2.0, east):
         block.wire("m1", [(x, -rail), (x, rail)], 0.4)
     for side in (1, -1):
-        block.wire("m1", [(-0.6, rail * side), (37.5, rail * side)], 0.4)
-    for device in mirror + mirror_dummy:
-        y = device.active.center().y
-        block.wire("m1", [(-0.6, y), (device.a.center().x, y)], 0.3)
-    for side, device in zip((1, -1), mirror_dummy):
-        x, y = device.pad(side, x=8.0)
-        block.wire("m1", [(x, y), (x, rail * side)], 0.3)
-        block.wire("m1", [(device.b.center().x, device.active.center().y), (device.b.center().x, rail * side)], 0.16)
-    for side, device in zip((1, -1), cascode_dummy):
+        block.wire("m1", [(-2.0, rail * side), (east, rail * side)], 0.4)
+
+    # The upper unit's supply is hemmed in by MID1, so both supplies on this side climb to the
+    # rails on metal2, drawn alike above and below.
+    for y, side in ((1.0, 1), (-3.0, -1)):
+        block.via("via1", right, y)
+        block.via("via1", right, rail * side)
+        block.wire("m2", [(right, 1.0 * side), (right, rail * side)], 0.3)
+
+    # dummies tied to the rails whole
+    for side, device in zip((1, -1, 1, -1), [units[0], units[-1]] + cascode_dummy):
         x, y = device.pad(side)
         block.wire("m1", [(x, y), (x, rail * side)], 0.3)
         for strip in (device.a, device.b):
             block.wire("m1", [(strip.center().x, strip.top if side > 0 else strip.bottom), (strip.center().x, rail * side)], 0.16)
 
     # one well for the pair, one implant over it, well ties at both ends
-    block.box("nwell", -3.0, -7.0, 38.6, 7.0)
-    block.box("psd", -0.3, -5.6, 36.7, 5.6)
+    block.box("nwell", -3.0, -7.0, cascode_x + 3.58, 7.0)
+    block.box("psd", -0.3, -5.8, cascode_x + 1.68, 5.8)
     ntap(block, -2.0, 0, 1, 6)
-    ntap(block, 37.5, 0, 1, 6)
-    block.wire("m1", [(-2.0, 0), (-0.6, 0)], 0.4)
+    ntap(block, east, 0, 1, 6)
 
     return block, {
-        "VDD": (-0.6, rail), "PBIAS": (mirror[0].gate.center().x, 0), "PCAS": (cascode[0].gate.center().x, 0),
+        "VDD": (-2.0, rail), "VDD_east": (east, rail), "PBIAS": (unit["xm2a"].gate.center().x, 0), "PCAS": (cascode[0].gate.center().x, 0),
         "V1": cascode[0].strip("b"), "V2": cascode[1].strip("b"),
     }
 
@@ -505,7 +521,7 @@ def draw_top():
     sources, source_points = draw_sources()
     comparator, comparator_points = draw_comparator()
 
-    origin = {"caps": (0, 0), "switches": (182.0, 0), "sources": (200.0, 0), "comparator": (248.0, 0)}
+    origin = {"caps": (0, 0), "switches": (182.0, 0), "sources": (200.0, 0), "comparator": (233.0, 0)}
     top.place(caps, *origin["caps"])
     top.place(switches, *origin["switches"])
     top.place(sources, *origin["sources"])
@@ -548,11 +564,12 @@ def draw_top():
         top.wire("m1", [(switch_ground[0] - 0.2, 5.0 * side), (switch_ground[0] - 0.2, rail * side)], 0.4)
         top.wire("m1", [(switch_ground[0] - 0.4, rail * side), (comparator_supply[0] + 37.0, rail * side)], 0.6)
     top.wire("m1", [comparator_ground, (comparator_ground[0], rail)], 0.4)
-    top.wire("m1", [(origin["sources"][0] + 37.5, -6.3), (comparator_supply[0] - 7.0, -6.3),
+    east, supply_rail = point(source_points, "VDD_east", "sources")
+    top.wire("m1", [(east, -supply_rail), (comparator_supply[0] - 7.0, -supply_rail),
                     (comparator_supply[0] - 7.0, comparator_supply[1]), (comparator_supply[0] + 0.2, comparator_supply[1])], 0.4)
 
     # The supply wire crosses V2 on its way into the comparator. Its stub above crosses V1 alike.
-    top.wire("m1", [(origin["sources"][0] + 37.5, 6.3), (comparator_supply[0] - 7.0, 6.3),
+    top.wire("m1", [(east, supply_rail), (comparator_supply[0] - 7.0, supply_rail),
                     (comparator_supply[0] - 7.0, -comparator_supply[1]), (comparator_supply[0] - 3.0, -comparator_supply[1])], 0.4)
 
     # labels

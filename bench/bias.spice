@@ -16,11 +16,15 @@ vsense out1 rnode1 0
 xload1 rnode1 0 0 rppd w=0.5u l=7858u
 xload2 out2 0 0 rppd w=0.5u l=7858u
 
-* comparator tail and pbias wire
+* comparator tail on pbiasc, held where the input pair puts it
 xtail1 tail pbiasc vload vload sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtail2 tail pbiasc vload vload sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vtail tail 0 0.6
-cwire pbias 0 50f
+
+* floorplan wire loads, as in cuatick_core
+cw_pbias pbias 0 30f
+cw_pcas pcas 0 30f
+cw_pbiasc pbiasc 0 30f
 
 .control
 set num_threads=1

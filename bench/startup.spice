@@ -15,16 +15,40 @@ rpht pht_source pht 1k
 xcore vdd 0 en test pht clk trip cuatick_core
 cclk clk 0 20f
 
-.save v(clk)
-.tran 20n 560u 0 100n
+* the drain current of source 1's mirror device, read inside the core so that no probe loads PBIAS
+.save v(clk) v(vdd) @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
+
+.control
+tran 20n 560u 0 100n
+let half = v(vdd)[0] / 2
 
 * a cycle is phase 0 then phase 1, so it ends on a falling CLK edge
-.meas tran fall3 when v(clk)={vdd/2} fall=3
-.meas tran fall4 when v(clk)={vdd/2} fall=4
-.meas tran fall11 when v(clk)={vdd/2} fall=11
-.meas tran fall12 when v(clk)={vdd/2} fall=12
-.meas tran period4_us param='(fall4-fall3)*1e6'
-.meas tran period12_us param='(fall12-fall11)*1e6'
-.meas tran cycle4_error_pct param='100*abs(period4_us-period12_us)/period12_us'
+meas tran fall3 when v(clk)=$&half fall=3
+meas tran fall4 when v(clk)=$&half fall=4
+meas tran fall11 when v(clk)=$&half fall=11
+meas tran fall12 when v(clk)=$&half fall=12
+let period4_us = (fall4 - fall3) * 1e6
+let period12_us = (fall12 - fall11) * 1e6
+let cycle4_error_pct = 100 * abs(period4_us - period12_us) / period12_us
+
+* source current over cycle 4 against cycle 12, whole cycles so the swap kicks average out
+let source_current = @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
+meas tran i4 avg source_current from=$&fall3 to=$&fall4
+meas tran i12 avg source_current from=$&fall11 to=$&fall12
+let i4_na = i4 * 1e9
+let i12_na = i12 * 1e9
+if i12 lt 1n
+  echo "startup: no source current"
+  quit 1
+end
+let i4_error_pct = 100 * abs(i4 - i12) / i12
+
+echo "period4_us = $&period4_us"
+echo "period12_us = $&period12_us"
+echo "cycle4_error_pct = $&cycle4_error_pct"
+echo "i4_na = $&i4_na"
+echo "i12_na = $&i12_na"
+echo "i4_error_pct = $&i4_error_pct"
+.endc
 
 .end

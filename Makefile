@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic measures sim test clean
+.PHONY: all logic measures sim modes test clean
 
 all: logic
 
@@ -19,6 +19,16 @@ build/logic/cuatick_test.vvp: rtl/cuatick_test.sv
 sim: logic
 	$(SIGNOFF) sim signoff/cuatick.toml period --corner tt --samples 0
 	$(SIGNOFF) sim signoff/cuatick.toml power --corner tt --samples 0
+
+# mode changes, run by hand and not in CI; the supply ramp at every corner, the rest at typical
+modes: logic
+	@status=0; \
+	for corner in tt slow fast; do \
+		sh bench/modes/run.sh $$corner bench/modes/supply_ramp.spice || status=1; \
+	done; \
+	sh bench/modes/run.sh tt bench/modes/en_drop.spice bench/modes/test_phase_a.spice \
+		bench/modes/test_phase_b.spice bench/modes/test_idle.spice || status=1; \
+	exit $$status
 
 measures:
 	python3 tests/measures.py

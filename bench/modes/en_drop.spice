@@ -1,0 +1,64 @@
+cuatick EN dropped for 1 us in phase 0 and in phase 1
+.include ../../spice/cuatick_core.spice
+
+.param vdd=1.2
+vdd vdd 0 {vdd}
+
+* EN rises at 2 us, falls for 1 us in the middle of phase 0 of cycle 6,
+* then for 1 us in the middle of phase 1 of the thirteenth cycle after it
+ven en_source 0 pwl(0 0 2u 0 2.005u {vdd} 141u {vdd} 141.005u 0 142u 0 142.005u {vdd}
++ 509.5u {vdd} 509.505u 0 510.5u 0 510.505u {vdd})
+ren en_source en 1k
+vtest test_source 0 0
+rtest test_source test 1k
+vpht pht_source 0 0
+rpht pht_source pht 1k
+
+xcore vdd 0 en test pht clk trip cuatick_core
+cclk clk 0 20f
+
+.save v(clk) v(vdd) @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
+
+.control
+tran 20n 860u 0 100n
+let half = v(vdd)[0] / 2
+let source_current = @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
+
+* the phase each drop found, 0 or 1
+meas tran clk_a find v(clk) at=140.9u
+meas tran clk_b find v(clk) at=509.4u
+let phase_at_drop_a = clk_a / v(vdd)[0]
+let phase_at_drop_b = clk_b / v(vdd)[0]
+
+* cycles counted from the return of EN, each ending on a falling CLK edge
+meas tran a3 when v(clk)=$&half fall=3 td=142u
+meas tran a4 when v(clk)=$&half fall=4 td=142u
+meas tran a10 when v(clk)=$&half fall=10 td=142u
+meas tran a11 when v(clk)=$&half fall=11 td=142u
+meas tran b3 when v(clk)=$&half fall=3 td=510.5u
+meas tran b4 when v(clk)=$&half fall=4 td=510.5u
+meas tran b10 when v(clk)=$&half fall=10 td=510.5u
+meas tran b11 when v(clk)=$&half fall=11 td=510.5u
+if b11 gt 860u
+  echo "en_drop: fewer than eleven cycles after the second drop"
+  quit 1
+end
+let drop0_cycle4_error_pct = 100 * abs((a4 - a3) - (a11 - a10)) / (a11 - a10)
+let drop1_cycle4_error_pct = 100 * abs((b4 - b3) - (b11 - b10)) / (b11 - b10)
+
+meas tran ia4 avg source_current from=$&a3 to=$&a4
+meas tran ia11 avg source_current from=$&a10 to=$&a11
+meas tran ib4 avg source_current from=$&b3 to=$&b4
+meas tran ib11 avg source_current from=$&b10 to=$&b11
+let drop0_i4_error_pct = 100 * abs(ia4 - ia11) / ia11
+let drop1_i4_error_pct = 100 * abs(ib4 - ib11) / ib11
+
+echo "phase_at_drop_a = $&phase_at_drop_a"
+echo "phase_at_drop_b = $&phase_at_drop_b"
+echo "drop0_cycle4_error_pct = $&drop0_cycle4_error_pct"
+echo "drop1_cycle4_error_pct = $&drop1_cycle4_error_pct"
+echo "drop0_i4_error_pct = $&drop0_i4_error_pct"
+echo "drop1_i4_error_pct = $&drop1_i4_error_pct"
+.endc
+
+.end

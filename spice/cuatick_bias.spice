@@ -81,10 +81,11 @@ xmne2 PCAS START VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 * so the reference also starts when the supply rises with EN already high.
 xcs START VDD cap_cmim w=8u l=8u
 xmx START EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* injects from pmirror into nbias. Minimum length leaks least under the halo implants,
-* and the small gates keep tunnelling current out of nbias.
+* The injector pulls pmirror into the top of the resistor, which bounds its current, so the
+* reference starts without overshoot. Minimum length leaks least under the halo implants,
+* and the small gates keep gate tunnelling out of the core.
 xms PMIRROR START INJECT VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmse INJECT EN NBIAS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmse INJECT EN DEGEN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * the detector discharges START once nbias runs and then carries no current.
 * two sink units wide, so START falls within a microsecond at every corner
 xmde START EN DETECT VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

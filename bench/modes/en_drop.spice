@@ -4,10 +4,10 @@ cuatick EN dropped for 1 us in phase 0 and in phase 1
 .param vdd=1.2
 vdd vdd 0 {vdd}
 
-* EN rises at 2 us, falls for 1 us in the middle of phase 0 of cycle 6,
-* then for 1 us in the middle of phase 1 of the thirteenth cycle after it
-ven en_source 0 pwl(0 0 2u 0 2.005u {vdd} 141u {vdd} 141.005u 0 142u 0 142.005u {vdd}
-+ 509.5u {vdd} 509.505u 0 510.5u 0 510.505u {vdd})
+* EN rises at 2 us and falls for 1 us in the middle of a phase-0 ramp,
+* then again in the middle of a phase-1 ramp twelve cycles later
+ven en_source 0 pwl(0 0 2u 0 2.005u {vdd} 110.5u {vdd} 110.505u 0 111.5u 0 111.505u {vdd}
++ 478u {vdd} 478.005u 0 479u 0 479.005u {vdd})
 ren en_source en 1k
 vtest test_source 0 0
 rtest test_source test 1k
@@ -20,26 +20,26 @@ cclk clk 0 20f
 .save v(clk) v(vdd) @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
 
 .control
-tran 20n 860u 0 100n
+tran 20n 830u 0 100n
 let half = v(vdd)[0] / 2
 let source_current = @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
 
 * the phase each drop found, 0 or 1
-meas tran clk_a find v(clk) at=140.9u
-meas tran clk_b find v(clk) at=509.4u
+meas tran clk_a find v(clk) at=110.4u
+meas tran clk_b find v(clk) at=477.9u
 let phase_at_drop_a = clk_a / v(vdd)[0]
 let phase_at_drop_b = clk_b / v(vdd)[0]
 
 * cycles counted from the return of EN, each ending on a falling CLK edge
-meas tran a3 when v(clk)=$&half fall=3 td=142u
-meas tran a4 when v(clk)=$&half fall=4 td=142u
-meas tran a10 when v(clk)=$&half fall=10 td=142u
-meas tran a11 when v(clk)=$&half fall=11 td=142u
-meas tran b3 when v(clk)=$&half fall=3 td=510.5u
-meas tran b4 when v(clk)=$&half fall=4 td=510.5u
-meas tran b10 when v(clk)=$&half fall=10 td=510.5u
-meas tran b11 when v(clk)=$&half fall=11 td=510.5u
-if b11 gt 860u
+meas tran a3 when v(clk)=$&half fall=3 td=111.5u
+meas tran a4 when v(clk)=$&half fall=4 td=111.5u
+meas tran a10 when v(clk)=$&half fall=10 td=111.5u
+meas tran a11 when v(clk)=$&half fall=11 td=111.5u
+meas tran b3 when v(clk)=$&half fall=3 td=479u
+meas tran b4 when v(clk)=$&half fall=4 td=479u
+meas tran b10 when v(clk)=$&half fall=10 td=479u
+meas tran b11 when v(clk)=$&half fall=11 td=479u
+if b11 gt 830u
   echo "en_drop: fewer than eleven cycles after the second drop"
   quit 1
 end

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 
-* TEST rises in the middle of phase 1 of cycle 3 while the tester clock pin stays low
+* TEST rises in the middle of a phase-0 ramp while the tester clock pin stays low
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
 vtest test_source 0 pwl(0 0 85u 0 85.005u {vdd})
 vtclk tclk_source 0 0

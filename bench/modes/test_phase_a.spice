@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 .model tester_clock d_osc cntl_array=[-1 1] freq_array=[16.384meg 16.384meg] duty_cycle=0.5 init_phase=0
 
-* TEST rises in the middle of phase 0 of cycle 4 and falls in the middle of phase A,
+* TEST rises in the middle of a phase-0 ramp and falls in the middle of phase A,
 * about eight ramps after the frame has started counting
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
 vtest test_source 0 pwl(0 0 85u 0 85.005u {vdd} 340u {vdd} 340.005u 0)

@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 .model tester_clock d_osc cntl_array=[-1 1] freq_array=[16.384meg 16.384meg] duty_cycle=0.5 init_phase=0
 
-* TEST rises in the middle of phase 1 of cycle 4 and falls in the middle of phase B, about eight
+* TEST rises in the middle of a phase-1 ramp and falls in the middle of phase B, about eight
 * ramps after PHT has risen, where COMP and PHT are both high and the phase select must not glitch
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
 vtest test_source 0 pwl(0 0 95u 0 95.005u {vdd} 626u {vdd} 626.005u 0)
@@ -54,6 +54,10 @@ meas tran sel_min min v(xcore.xphase.sel) from=626u to=627u
 meas tran c2_drop find v(xcore.xtiming.c2) at=626u
 meas tran c2_min min v(xcore.xtiming.c2) from=626u to=628u
 meas tran clk_fall when v(clk)=$&half fall=1 td=626u
+let upper = 0.9 * v(vdd)[0]
+meas tran sel_down when v(xcore.xphase.sel)=$&upper fall=1 td=625.9u
+meas tran sel_up when v(xcore.xphase.sel)=$&upper rise=1 td=625.9u
+let sel_dip_ns = (sel_up - sel_down) * 1e9
 let c2_dip_mv = (c2_drop - c2_min) * 1e3
 let clk_high_after_drop_us = (clk_fall - 626u) * 1e6
 
@@ -70,6 +74,7 @@ echo "pht_at_drop = $&pht_at_drop"
 echo "comp_at_drop = $&comp_at_drop"
 echo "trip_at_drop = $&trip_at_drop"
 echo "sel_min_v = $&sel_min"
+echo "sel_dip_ns = $&sel_dip_ns"
 echo "c2_dip_mv = $&c2_dip_mv"
 echo "clk_high_after_drop_us = $&clk_high_after_drop_us"
 echo "ramp_us = $&ramp_us"

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * EN rises at 2 us and falls for 1 us in the middle of a phase-0 ramp,
 * then again in the middle of a phase-1 ramp twelve cycles later
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd} 110.5u {vdd} 110.505u 0 111.5u 0 111.505u {vdd}
-+ 478u {vdd} 478.005u 0 479u 0 479.005u {vdd})
++ 461.5u {vdd} 461.505u 0 462.5u 0 462.505u {vdd})
 ren en_source en 1k
 vtest test_source 0 0
 rtest test_source test 1k
@@ -26,7 +26,7 @@ let source_current = @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
 
 * the phase each drop found, 0 or 1
 meas tran clk_a find v(clk) at=110.4u
-meas tran clk_b find v(clk) at=477.9u
+meas tran clk_b find v(clk) at=461.4u
 let phase_at_drop_a = clk_a / v(vdd)[0]
 let phase_at_drop_b = clk_b / v(vdd)[0]
 
@@ -35,10 +35,10 @@ meas tran a3 when v(clk)=$&half fall=3 td=111.5u
 meas tran a4 when v(clk)=$&half fall=4 td=111.5u
 meas tran a10 when v(clk)=$&half fall=10 td=111.5u
 meas tran a11 when v(clk)=$&half fall=11 td=111.5u
-meas tran b3 when v(clk)=$&half fall=3 td=479u
-meas tran b4 when v(clk)=$&half fall=4 td=479u
-meas tran b10 when v(clk)=$&half fall=10 td=479u
-meas tran b11 when v(clk)=$&half fall=11 td=479u
+meas tran b3 when v(clk)=$&half fall=3 td=462.5u
+meas tran b4 when v(clk)=$&half fall=4 td=462.5u
+meas tran b10 when v(clk)=$&half fall=10 td=462.5u
+meas tran b11 when v(clk)=$&half fall=11 td=462.5u
 if b11 gt 830u
   echo "en_drop: fewer than eleven cycles after the second drop"
   quit 1

@@ -44,7 +44,7 @@ The model, its Allan deviation, the logic flow and its slack, the drawn blocks a
 
 ## Use
 
-`make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic, runs the tests of the benches' own measurements, and then runs `signoff run` on every configuration in signoff/. `make test` is the project's test command, and `.ci/run` calls it.
+`make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic, runs the tests of the benches' own measurements, and then runs `signoff run` on every configuration in signoff/. `make test` is the project's test command, and `.ci/run` calls it. `make modes` runs the mode-change decks in bench/modes (the supply rising with EN high at every corner, and EN dropped, TEST raised and dropped, and TEST high with TCLK idle at typical) and prints their figures. It is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with XSPICE d_cosim and Icarus), Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
 

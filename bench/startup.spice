@@ -15,11 +15,11 @@ rpht pht_source pht 1k
 xcore vdd 0 en test pht clk trip cuatick_core
 cclk clk 0 20f
 
-* the drain current of source 1's mirror device, read inside the core so that no probe loads PBIAS
-.save v(clk) v(vdd) @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
+* source 1's current from the slope of its ramp, so no probe loads PBIAS and the drawn core needs no device names
+.save v(clk) v(vdd) v(xcore.v1)
 
 .control
-tran 20n 560u 0 100n
+tran 20n 520u 0 100n
 let half = v(vdd)[0] / 2
 
 * a cycle is phase 0 then phase 1, so it ends on a falling CLK edge
@@ -27,27 +27,33 @@ meas tran fall3 when v(clk)=$&half fall=3
 meas tran fall4 when v(clk)=$&half fall=4
 meas tran fall11 when v(clk)=$&half fall=11
 meas tran fall12 when v(clk)=$&half fall=12
+meas tran rise4 when v(clk)=$&half rise=4
+meas tran rise12 when v(clk)=$&half rise=12
 let period4_us = (fall4 - fall3) * 1e6
 let period12_us = (fall12 - fall11) * 1e6
 let cycle4_error_pct = 100 * abs(period4_us - period12_us) / period12_us
 
-* source current over cycle 4 against cycle 12, whole cycles so the swap kicks average out
-let source_current = @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
-meas tran i4 avg source_current from=$&fall3 to=$&fall4
-meas tran i12 avg source_current from=$&fall11 to=$&fall12
-let i4_na = i4 * 1e9
-let i12_na = i12 * 1e9
-if i12 lt 1n
-  echo "startup: no source current"
+* source current over cycle 4 against cycle 12, from the time V1 takes from 30 mV to 120 mV in phase 0
+* the swap kicks V1 for a few ns, so the search starts 0.5 us into the phase.
+let from4 = fall3 + 0.5u
+let from12 = fall11 + 0.5u
+meas tran low4 when v(xcore.v1)=30m rise=1 from=$&from4
+meas tran high4 when v(xcore.v1)=120m rise=1 from=$&from4
+meas tran low12 when v(xcore.v1)=30m rise=1 from=$&from12
+meas tran high12 when v(xcore.v1)=120m rise=1 from=$&from12
+let ramp4_us = (high4 - low4) * 1e6
+let ramp12_us = (high12 - low12) * 1e6
+if low4 gt high4 or low12 gt high12 or high4 gt rise4 or high12 gt rise12
+  echo "startup: V1 did not ramp from 30 mV to 120 mV within phase 0"
   quit 1
 end
-let i4_error_pct = 100 * abs(i4 - i12) / i12
+let i4_error_pct = 100 * abs(ramp12_us / ramp4_us - 1)
 
 echo "period4_us = $&period4_us"
 echo "period12_us = $&period12_us"
 echo "cycle4_error_pct = $&cycle4_error_pct"
-echo "i4_na = $&i4_na"
-echo "i12_na = $&i12_na"
+echo "ramp4_us = $&ramp4_us"
+echo "ramp12_us = $&ramp12_us"
 echo "i4_error_pct = $&i4_error_pct"
 .endc
 

@@ -58,13 +58,15 @@ xr27 r26 RLOW VSS rppd w=0.5u l=362u
 xmne3 RLOW EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * source bias
-* two sink units into two source units in series, so a source unit carries four sink units' current
+* two sink units into four source units in series, so a source of two such units carries four sink units' current
 xmb1 SINK NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmb2 SINK NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * the switch keeps the sinks from drawing on the pull-up while EN is low
 xmne4 PBIAS EN SINK VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmd1 DIODEMID PBIAS VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd2 PBIAS PBIAS DIODEMID VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd1 DIODE1 PBIAS VDD VDD sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd2 DIODE2 PBIAS DIODE1 VDD sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd3 DIODE3 PBIAS DIODE2 VDD sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd4 PBIAS PBIAS DIODE3 VDD sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode bias
 * two sink units in series, about half a unit's current

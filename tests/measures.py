@@ -29,7 +29,7 @@ DROP_CARDS = {".include", ".inc", ".lib", ".model", ".ic", ".nodeset", ".global"
 # the stimulus is analog only, so listings of event nodes (the deck's own XSPICE outputs) have nothing to read
 EVENT_COMMANDS = {"eprint", "eprvcd", "edisplay"}
 
-CASE_KEYS = {"name", "bench", "about", "stimulus", "wave", "vectors", "temp", "expect", "tolerance", "fails", "figures", "shows"}
+CASE_KEYS = {"name", "bench", "about", "stimulus", "wave", "temp", "expect", "tolerance", "fails", "figures", "shows"}
 WAVE_KEYS = {"node", "reference", "name", "kind", "low", "high", "edge_ns", "delay_us", "segments_us", "bits", "bit_ns", "after_us"}
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
@@ -152,12 +152,6 @@ def build_deck(case):
     if not deck.is_file():
         raise CannotRun(f"no deck bench/{case['bench']}.spice")
     title, body = bench_lines(deck)
-
-    # a vector that the bench reads inside a block (a device's own current) comes from the stimulus instead
-    for inside, outside in case.get("vectors", {}).items():
-        if not any(inside in line for line in body):
-            raise CannotRun(f"{deck.name} never reads {inside}")
-        body = [line.replace(inside, outside) for line in body]
 
     stimulus = case.get("stimulus", "")
     stimulus = stimulus.split("\n") if isinstance(stimulus, str) else list(stimulus)

@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout picture measures sim modes test clean
+.PHONY: all logic layout picture measures sim modes crossings test clean
 
 all: logic
 
@@ -29,15 +29,15 @@ sim: logic
 	$(SIGNOFF) sim signoff/cuatick.toml period --corner tt --samples 0
 	$(SIGNOFF) sim signoff/cuatick.toml power --corner tt --samples 0
 
-# mode changes, run by hand and not in CI; the supply ramp at every corner, the rest at typical
-modes: logic
-	@status=0; \
-	for corner in tt slow fast; do \
-		sh bench/modes/run.sh $$corner bench/modes/supply_ramp.spice || status=1; \
-	done; \
-	sh bench/modes/run.sh tt bench/modes/en_drop.spice bench/modes/test_phase_a.spice \
-		bench/modes/test_phase_b.spice bench/modes/test_idle.spice || status=1; \
-	exit $$status
+# mode changes and crossings, run by hand and not in CI
+OUTSIDE := bench/outside_ci.toml
+
+modes: logic layout
+	$(SIGNOFF) sim $(OUTSIDE) startup --corner tt,slow,fast --at supply_ramp=1 --out build/signoff/modes_supply
+	$(SIGNOFF) sim $(OUTSIDE) en_drop test_phase_a test_phase_b test_idle --corner tt --out build/signoff/modes
+
+crossings: logic layout
+	$(SIGNOFF) sim $(OUTSIDE) bias comparator period --corner slow_cold,fast_hot_low,ff_wcs,ss_bcs --samples 0 --out build/signoff/crossings
 
 measures:
 	python3 tests/measures.py

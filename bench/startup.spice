@@ -1,11 +1,11 @@
 cuatick start-up, period 4 against period 12 after enable
 .include ../spice/cuatick_core.spice
 
-.param vdd=1.2
-vdd vdd 0 {vdd}
-
-* the timer sits off with its supply up, then EN rises
-ven en_source 0 pwl(0 0 20u 0 20.005u {vdd})
+.param vdd=1.2 supply_ramp=0
+* supply_ramp=0: the timer sits off with its supply up, then EN rises at 20 us
+* supply_ramp=1: the supply ramps up in 20 us with EN tied to it, so no EN edge follows the supply
+vdd vdd 0 pwl(0 {vdd * (1 - supply_ramp)} 20u {vdd})
+ven en_source 0 pwl(0 0 20u {vdd * supply_ramp} 20.005u {vdd})
 ren en_source en 1k
 vtest test_source 0 0
 rtest test_source test 1k
@@ -16,11 +16,14 @@ xcore vdd 0 en test pht clk trip cuatick_core
 cclk clk 0 20f
 
 * source 1's current from the slope of its ramp, so no probe loads PBIAS and the drawn core needs no device names
-.save v(clk) v(vdd) v(xcore.v1)
+.save v(clk) v(vdd) v(xcore.v1) v(xcore.xbias.start)
 
 .control
 tran 20n 520u 0 100n
-let half = v(vdd)[0] / 2
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+
+* the start-up pulse, which must fire in both cases
+meas tran start_peak max v(xcore.xbias.start) from=0 to=40u
 
 * a cycle is phase 0 then phase 1, so it ends on a falling CLK edge
 meas tran fall3 when v(clk)=$&half fall=3
@@ -49,6 +52,7 @@ if low4 gt high4 or low12 gt high12 or high4 gt rise4 or high12 gt rise12
 end
 let i4_error_pct = 100 * abs(ramp12_us / ramp4_us - 1)
 
+echo "start_peak_v = $&start_peak"
 echo "period4_us = $&period4_us"
 echo "period12_us = $&period12_us"
 echo "cycle4_error_pct = $&cycle4_error_pct"

@@ -4,8 +4,8 @@ cuatick EN dropped for 1 us in phase 0 and in phase 1
 .param vdd=1.2
 vdd vdd 0 {vdd}
 
-* EN rises at 2 us and falls for 1 us in the middle of a phase-0 ramp,
-* then again in the middle of a phase-1 ramp twelve cycles later
+* EN rises at 2 us and falls for 1 us in the middle of a ramp, then again eleven and a half
+* cycles later, so that at tt one drop falls in each phase (the phase at each drop is printed)
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd} 110.5u {vdd} 110.505u 0 111.5u 0 111.505u {vdd}
 + 461.5u {vdd} 461.505u 0 462.5u 0 462.505u {vdd})
 ren en_source en 1k
@@ -17,12 +17,11 @@ rpht pht_source pht 1k
 xcore vdd 0 en test pht clk trip cuatick_core
 cclk clk 0 20f
 
-.save v(clk) v(vdd) @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
+.save v(clk) v(vdd)
 
 .control
 tran 20n 830u 0 100n
 let half = v(vdd)[0] / 2
-let source_current = @n.xcore.xtiming.xsources.xm1.nsg13_lv_pmos[ids]
 
 * the phase each drop found, 0 or 1
 meas tran clk_a find v(clk) at=110.4u
@@ -46,19 +45,11 @@ end
 let drop0_cycle4_error_pct = 100 * abs((a4 - a3) - (a11 - a10)) / (a11 - a10)
 let drop1_cycle4_error_pct = 100 * abs((b4 - b3) - (b11 - b10)) / (b11 - b10)
 
-meas tran ia4 avg source_current from=$&a3 to=$&a4
-meas tran ia11 avg source_current from=$&a10 to=$&a11
-meas tran ib4 avg source_current from=$&b3 to=$&b4
-meas tran ib11 avg source_current from=$&b10 to=$&b11
-let drop0_i4_error_pct = 100 * abs(ia4 - ia11) / ia11
-let drop1_i4_error_pct = 100 * abs(ib4 - ib11) / ib11
 
 echo "phase_at_drop_a = $&phase_at_drop_a"
 echo "phase_at_drop_b = $&phase_at_drop_b"
 echo "drop0_cycle4_error_pct = $&drop0_cycle4_error_pct"
 echo "drop1_cycle4_error_pct = $&drop1_cycle4_error_pct"
-echo "drop0_i4_error_pct = $&drop0_i4_error_pct"
-echo "drop1_i4_error_pct = $&drop1_i4_error_pct"
 .endc
 
 .end

@@ -8,13 +8,14 @@ vdd vdd 0 {vdd}
 .model hold sw vt=0.6 vh=0.05 ron=1 roff=1e12
 cramp xcore.v1 0 4p
 shold xcore.v1 0 clk 0 hold
+vstart xcore.xbias.start 0 pwl(0 0 21u 0 22u 0.5 25u 0 30u 0 31u 0.8)
 """
 
 [[case]]
 name = "fourth_short"
 stimulus = "isource 0 xcore.v1 50n"
 about = "EN at 20 us, three slow cycles of 36 us, the fourth 5% short of the final 30 us, the thirteenth 32 us"
-expect = {cycle4_error_pct = 5.0, period4_us = 28.5, period12_us = 30.0, i4_error_pct = 0.0}
+expect = {cycle4_error_pct = 5.0, period4_us = 28.5, period12_us = 30.0, i4_error_pct = 0.0, start_peak_v = 0.8}
 
 [[case.wave]]
 node = "clk"

@@ -93,15 +93,11 @@ xmse INJECT EN DEGEN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 xmde START EN DETECT VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmdet DETECT NBIAS VSS VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* comparator bias branch
-* six sink units of the nbias diode, about 54 nA into one pbiasc diode unit
-xmnc1 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnc2 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnc3 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnc4 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnc5 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnc6 PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpc PBIASC PBIASC VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator bias branch, one sink unit into one 1u/8u diode, about 14 nA
+* The capacitor holds PBIASC against the comparator's decisions.
+xmnc PBIASC NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpc PBIASC PBIASC VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcpc PBIASC VDD cap_cmim w=12u l=12u
 
 * disable
 xmpe0 PMIRROR EN VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u

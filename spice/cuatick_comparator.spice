@@ -1,29 +1,42 @@
 .subckt cuatick_comparator VDD VSS EN PBIASC INP INN COMP
 
-* tail, two bias units for 100 nA
-xtail1 tail PBIASC VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtail2 tail PBIASC VDD VDD sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input stage, 41 nA
+xtail1a tail PBIASC VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail1b tail PBIASC VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail1c tail PBIASC VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input pair, two 1u/1u units a side for the common centroid, weak inversion
+xm1a a INP tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1b a INP tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2a b INN tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2b b INN tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, weak inversion at 50 nA each, one shared well
-xm1 mirror INN tail tail sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2 stage1 INP tail tail sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* first stage loads, two diodes and one cross-coupled unit a side
+* The cross-coupled units raise the differential gain to about three while both inputs see the
+* same load, so V1 and V2 stay mirror images. Units of 0.25 um2 keep the nodes fast.
+xda1 a a VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xda2 a a VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xxa a b VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdb1 b b VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdb2 b b VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xxb b a VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* first stage loads, half mirror and half diode, small units for low node capacitance
-* The diode half holds stage1 near its trip level with a gain of about 1.6, so the
-* slow ramp finds both stages already positioned and the miller load of xm5 stays small.
-xm3a mirror mirror VSS VSS sg13_lv_nmos w=0.22u l=0.25u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xm3b mirror mirror VSS VSS sg13_lv_nmos w=0.22u l=0.25u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xm4a stage1 mirror VSS VSS sg13_lv_nmos w=0.22u l=0.25u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xm4b stage1 stage1 VSS VSS sg13_lv_nmos w=0.22u l=0.25u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+* second stage, 41 nA steered between up and down
+* Mismatch here can only move the balance of the two currents, never stop the output from crossing.
+xtail2a steer PBIASC VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail2b steer PBIASC VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail2c steer PBIASC VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5 up a steer steer sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm6 down b steer steer sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* second stage
-* Two load units match the 60 nA of xm6 once drain bias has raised their current.
-xm5a stage2 stage1 VSS VSS sg13_lv_nmos w=0.22u l=0.25u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xm5b stage2 stage1 VSS VSS sg13_lv_nmos w=0.22u l=0.25u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-* xm6 keeps the w/l of the bias unit at a sixteenth of its gate area. It drops into
-* triode whenever stage2 goes high, and two full units there kicked PBIAS by about
-* 20 mV in the comparator bench, which would also move the source pair currents.
-xm6 stage2 PBIASC VDD VDD sg13_lv_pmos w=0.25u l=8u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* output mirrors, each side doubled into stage2
+xm7 up up VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm9 pull up VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm11 pull pull VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm12a stage2 pull VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm12b stage2 pull VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm8 down down VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm10a stage2 down VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm10b stage2 down VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output inverter with long-channel legs
 * stage2 crosses the threshold slowly, so the long devices cap the crossover current
@@ -35,6 +48,8 @@ xleg_p leg_p VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u
 
 * disable, en low opens leg_n and pulls drive high, so comp is low
 xoff drive EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* en low also shuts the stage2 pull-up, whose leakage would otherwise lift stage2 into the inverter
+xoff_pull pull EN VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * comp buffer, restores 12 ns edges for the phase block
 xbuf_n COMP drive VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,86 +1,126 @@
-cuatick comparator delay on the real ramp
-.include ../spice/cuatick_comparator.spice
+cuatick comparator delay and offset inside the timing core
+.include ../spice/cuatick_bias.spice
+.include ../spice/cuatick_resistor.spice
+.include ../spice/cuatick_timing.spice
 
+.param vdd=1.2 transient=1
+* transient=0 finds the dc trip point alone, for the offset over mismatch samples
+.csparam transient={transient}
 vdd vdd 0 {vdd}
-vdut vdd vdd_dut 0
+vtiming vdd vdd_timing 0
 
 * en is high for the dc trip search and rises early in the transient
 ven en_drive 0 dc {vdd} pwl(0 0 100n 0 105n {vdd})
 ren en_drive en 1k
 
-* stand-in for cuatick_bias: one diode-connected bias unit fed by 50 nA
-* Replace these two lines with the bias block once it exists.
-ibias pbias 0 50n
-xbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbias vdd 0 en pbias pcas pbiasc cuatick_bias
+xresistor rt 0 cuatick_resistor
+xdut vdd_timing 0 en pbias pcas pbiasc rt s1 s2 s3 s4 s5 s6 comp v1 v2 cuatick_timing
 
-* ramp network as in the timer, two 50 nA sources, one R, two C
-i1 vdd v1 50n
-i2 vdd v2 50n
-xres rt 0 0 rppd w=0.5u l=7.85m
-xc1 c1 0 cap_cmim w=50.33u l=50.33u
-xc2 c2 0 cap_cmim w=50.33u l=50.33u
-xs1 v1 g1 c1 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2 v2 g2 c2 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3 v1 g3 rt 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs4 v2 g4 rt 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs5 c1 g5 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs6 c2 g6 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* floorplan wire loads of the nets that leave the core
+cw_rt rt 0 40f
+cw_pbias pbias 0 30f
+cw_pcas pcas 0 30f
+cw_pbiasc pbiasc 0 30f
+cw_comp comp 0 5f
 
-* switch drives
-* Phase A ramps v1 from 1 us while v2 holds I*R. At 22 us the roles swap,
-* break before make, and v2 ramps from 22.04 us while v1 holds.
-vg1 g1_drive 0 dc {vdd} pwl(0 {vdd} 22u {vdd} 22.005u 0)
-vg2 g2_drive 0 dc 0 pwl(0 0 22.02u 0 22.025u {vdd})
-vg3 g3_drive 0 dc 0 pwl(0 0 22.02u 0 22.025u {vdd})
-vg4 g4_drive 0 dc {vdd} pwl(0 {vdd} 22u {vdd} 22.005u 0)
-vg5 g5_drive 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.005u 0 22.02u 0 22.025u {vdd})
-vg6 g6_drive 0 dc {vdd} pwl(0 {vdd} 22.04u {vdd} 22.045u 0)
-rg1 g1_drive g1 1k
-rg2 g2_drive g2 1k
-rg3 g3_drive g3 1k
-rg4 g4_drive g4 1k
-rg5 g5_drive g5 1k
-rg6 g6_drive g6 1k
+* switch drives, inverters of the phase block's size, their inputs through 1 kOhm with 5 ns edges
+* Phase A ramps V1 from 60 us, once the bias has settled, while V2 holds I*R. At 82.5 us
+* S1 and S4 open, 20 ns later S2, S3 and S5 close, and V2 ramps from 82.54 us while V1 holds.
+vn1 n1_drive 0 dc 0 pwl(0 0 82.5u 0 82.505u {vdd})
+vn2 n2_drive 0 dc {vdd} pwl(0 {vdd} 82.52u {vdd} 82.525u 0)
+vn3 n3_drive 0 dc {vdd} pwl(0 {vdd} 82.52u {vdd} 82.525u 0)
+vn4 n4_drive 0 dc 0 pwl(0 0 82.5u 0 82.505u {vdd})
+vn5 n5_drive 0 dc {vdd} pwl(0 0 60u 0 60.005u {vdd} 82.52u {vdd} 82.525u 0)
+vn6 n6_drive 0 dc 0 pwl(0 0 82.54u 0 82.545u {vdd})
+rn1 n1_drive n1 1k
+rn2 n2_drive n2 1k
+rn3 n3_drive n3 1k
+rn4 n4_drive n4 1k
+rn5 n5_drive n5 1k
+rn6 n6_drive n6 1k
+xs1_p s1 n1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs1_n s1 n1 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2_p s2 n2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs2_n s2 n2 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs3_p s3 n3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs3_n s3 n3 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs4_p s4 n4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs4_n s4 n4 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs5_p s5 n5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs5_n s5 n5 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs6_p s6 n6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs6_n s6 n6 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw_s1 s1 0 10f
+cw_s2 s2 0 10f
+cw_s3 s3 0 10f
+cw_s4 s4 0 10f
+cw_s5 s5 0 10f
+cw_s6 s6 0 10f
 
-* dc trip search source, zero in the transient
-vtrip inp v1 0
-
-xdut vdd_dut 0 en pbias inp v2 comp cuatick_comparator
-
-* phase block input and wire
+* phase block input on COMP
 xload_n load comp 0 0 sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xload_p load comp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cwire comp 0 5f
+
+* dc trip search: V1 is held through 1 kOhm, which is opened before the transient
+vforce force 0 dc 0.2
+rforce force v1 1k
+
+* the reference has a zero-current state, which the dc search must not find
+.nodeset v(pbias)=0.7 v(pbiasc)=0.85 v(xbias.nbias)=0.2
 
 .control
 set num_threads=1
-save v(vdd) v(comp) v(inp) v(v2) v(g5) v(g6) i(vdut)
+save v(vdd) v(force) v(comp) v(v1) v(v2) v(s1) v(s5) v(s6) v(pbiasc) i(vtiming)
+
+* With the real bias loop, Newton stalls at the trip point and a failed point falls back to source
+* stepping or a transient op, which can lose the bias operating state. A 1 TOhm shunt on every node
+* (0.2 pA on the ramp) and a higher iteration limit let every point converge directly.
+option rshunt=1e12 itl2=5000
 
 op
 let half_value = v(vdd) / 2
 set half = "$&half_value"
 
 * dc trip, coarse then fine, swept both ways
-dc vtrip 0 0.4 1m
-meas dc v_coarse find v(inp) when v(comp)=$half rise=1
+dc vforce 0.05 0.45 1m
+let dif = v(v1) - v(v2)
+meas dc v_coarse find v(force) when v(comp)=$half rise=1
 let lo = v_coarse - 3m
 let hi = v_coarse + 3m
 set lo = "$&lo"
 set hi = "$&hi"
-dc vtrip $lo $hi 5u
-let dif = v(inp) - v(v2)
+dc vforce $lo $hi 5u
+let dif = v(v1) - v(v2)
 meas dc trip_up find dif when v(comp)=$half rise=1
 set trip = "$&trip_up"
-dc vtrip $hi $lo -5u
-let dif = v(inp) - v(v2)
+let held = vecmax(v(v2)) - vecmin(v(v2))
+set held_up = "$&held"
+dc vforce $hi $lo -5u
+let dif = v(v1) - v(v2)
 meas dc trip_down find dif when v(comp)=$half fall=1
 set trip_back = "$&trip_down"
+let held = vecmax(v(v2)) - vecmin(v(v2))
+
+* a sweep point that lost the bias state moves the held threshold, and the run fails
+if held > 1m or $held_up > 1m
+  echo "comparator: a dc sweep point lost the bias operating point"
+  quit 1
+end
+
+if transient lt 0.5
+  let offset_mv = $trip * 1e3
+  print offset_mv
+  quit
+end
 
 * rising decision in phase A, falling decision in phase B
-tran 2n 50u
-let d = v(inp) - v(v2) - $trip
-meas tran t_start_a when v(g5)=$half fall=1
-meas tran t_start_b when v(g6)=$half fall=1
+alter rforce resistance = 1e15
+tran 2n 106u
+let d = v(v1) - v(v2) - $trip
+meas tran t_start_a when v(s5)=$half fall=1
+meas tran t_swap when v(s1)=$half fall=1
+meas tran t_start_b when v(s6)=$half fall=1
 let from_a = t_start_a + 1u
 let from_b = t_start_b + 1u
 meas tran t_in_a when d=0 rise=1 from=$&from_a
@@ -88,14 +128,32 @@ meas tran t_out_a when v(comp)=$half rise=1 from=$&from_a
 meas tran t_in_b when d=0 fall=1 from=$&from_b
 meas tran t_out_b when v(comp)=$half fall=1 from=$&from_b
 
-* supply current over one half period around each decision
+* supply current of the timing core over the half period around each decision
 let t_ramp = t_in_a - t_start_a
 let a0 = t_in_a - t_ramp / 2
 let a1 = t_in_a + t_ramp / 2
 let b0 = t_in_b - t_ramp / 2
 let b1 = t_in_b + t_ramp / 2
-meas tran i_a avg i(vdut) from=$&a0 to=$&a1
-meas tran i_b avg i(vdut) from=$&b0 to=$&b1
+meas tran i_a avg i(vtiming) from=$&a0 to=$&a1
+meas tran i_b avg i(vtiming) from=$&b0 to=$&b1
+
+* pbiasc excursion over 3 us after each decision and after the swap
+* Each reference is taken 0.5 us before the event, ahead of any move of the comparator's inner nodes.
+let ka0 = t_in_a - 0.5u
+let ka1 = t_in_a + 3u
+let ks0 = t_swap - 0.5u
+let ks1 = t_swap + 3u
+let kb0 = t_in_b - 0.5u
+let kb1 = t_in_b + 3u
+meas tran pb_ref_a find v(pbiasc) at=$&ka0
+meas tran pb_max_a max v(pbiasc) from=$&ka0 to=$&ka1
+meas tran pb_min_a min v(pbiasc) from=$&ka0 to=$&ka1
+meas tran pb_ref_s find v(pbiasc) at=$&ks0
+meas tran pb_max_s max v(pbiasc) from=$&ks0 to=$&ks1
+meas tran pb_min_s min v(pbiasc) from=$&ks0 to=$&ks1
+meas tran pb_ref_b find v(pbiasc) at=$&kb0
+meas tran pb_max_b max v(pbiasc) from=$&kb0 to=$&kb1
+meas tran pb_min_b min v(pbiasc) from=$&kb0 to=$&kb1
 
 let offset_mv = $trip * 1e3
 let hysteresis_uv = ($trip_back - $trip) * 1e6
@@ -107,8 +165,16 @@ if delay_fall_ns > delay_rise_ns
   let worst_ns = delay_fall_ns
 end
 let delay_pct = 100 * worst_ns / (t_ramp_us * 1e3)
-let i_comp_na = (i_a + i_b) / 2 * 1e9
-print offset_mv hysteresis_uv delay_rise_ns delay_fall_ns t_ramp_us i_comp_na delay_pct
+let i_timing_na = (i_a + i_b) / 2 * 1e9
+let kicks = vector(6)
+let kicks[0] = pb_max_a - pb_ref_a
+let kicks[1] = pb_ref_a - pb_min_a
+let kicks[2] = pb_max_s - pb_ref_s
+let kicks[3] = pb_ref_s - pb_min_s
+let kicks[4] = pb_max_b - pb_ref_b
+let kicks[5] = pb_ref_b - pb_min_b
+let pbiasc_kick_mv = vecmax(kicks) * 1e3
+print offset_mv hysteresis_uv delay_rise_ns delay_fall_ns t_ramp_us i_timing_na delay_pct pbiasc_kick_mv
 .endc
 
 .end

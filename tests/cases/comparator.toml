@@ -1,32 +1,44 @@
 bench = "comparator"
-tolerance = {delay_rise_ns = 0.01, delay_fall_ns = 0.01, delay_pct = "0.01%", t_ramp_us = 0.0001, offset_mv = 0.001, hysteresis_uv = 1, i_comp_na = 0.01}
+tolerance = {delay_rise_ns = 0.01, delay_fall_ns = 0.01, delay_pct = "0.01%", t_ramp_us = 0.0001, offset_mv = 0.001, hysteresis_uv = 1, i_timing_na = 0.01, pbiasc_kick_mv = 0.001}
 
-# V1 ramps at 10 mV/us from the opening of S5 (1.0025 us) and holds 0.2 V from 22.02 us, while V2 holds
-# 0.2 V and ramps in turn from the opening of S6 (22.0425 us). In dc COMP trips sharply at INP - V2 = offset,
-# and in the transient it switches a chosen delay after the ramp crosses that trip point.
-# A dc sweep sets time to its sweep value, so COMP takes its transient waveform from a source that rises at 0.5 us.
+# V1 ramps at 10 mV/us from the opening of S5 (60.0025 us) and holds 0.2 V from 82.52 us, while V2 holds
+# 0.2 V and ramps in turn from the opening of S6 (82.5425 us). In dc V1 follows the forcing source and COMP
+# trips sharply at V1 - V2 = offset; in the transient it switches a chosen delay after the ramp crosses that trip point.
+# A dc sweep sets time to its sweep value, so V1 and COMP take their transient waveforms from a source that rises at 0.5 us.
+# PBIASC sits at 0.85 V. A case can add a step at 70 us, before any window, a bump after the rising decision,
+# a dip after the swap (S1 opens at 82.5025 us) and a rise after the falling decision.
 stimulus = """
 .param vdd=1.2
-.param rise_at={1.0025u + (0.2 + offset) / 1e4 + delay_rise}
-.param fall_at={22.0425u + (0.2 - offset) / 1e4 + delay_fall}
+.param step=0 bump=0 dip=0 late=0
+.param a_in={60.0025u + (0.2 + offset) / 1e4}
+.param b_in={82.5425u + (0.2 - offset) / 1e4}
+.param rise_at={a_in + delay_rise}
+.param fall_at={b_in + delay_fall}
 vdd vdd 0 {vdd}
-vdut vdd vdd_dut 0
-iload vdd_dut 0 80n
-vg5 g5 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.005u 0 22.02u 0 22.025u {vdd})
-vg6 g6 0 dc {vdd} pwl(0 {vdd} 22.04u {vdd} 22.045u 0)
-vv1 v1 0 dc 0 pwl(0 0 1.0025u 0 22u 0.209975 22.02u 0.209975 22.025u 0.2)
-vv2 v2 0 dc 0.2 pwl(0 0.2 22.02u 0.2 22.025u 0 22.0425u 0 50u 0.279575)
-vtrip inp v1 0
+vtiming vdd vdd_timing 0
+iload vdd_timing 0 80n
+vs1 s1 0 dc {vdd} pwl(0 {vdd} 82.5u {vdd} 82.505u 0)
+vs5 s5 0 dc {vdd} pwl(0 {vdd} 60u {vdd} 60.005u 0 82.52u 0 82.525u {vdd})
+vs6 s6 0 dc {vdd} pwl(0 {vdd} 82.54u {vdd} 82.545u 0)
+vforce force 0 dc 0.2
+rforce force 0 1k
+vv1 v1_ramp 0 dc 0 pwl(0 0 60.0025u 0 82.5u 0.224975 82.52u 0.224975 82.525u 0.2)
+vv2 v2 0 dc 0.2 pwl(0 0.2 82.52u 0.2 82.525u 0 82.5425u 0 106u 0.234575)
 vwave wave 0 pwl(0 0 {rise_at - 2.5n} 0 {rise_at + 2.5n} {vdd} {fall_at - 2.5n} {vdd} {fall_at + 2.5n} 0)
-vtransient transient 0 dc 0 pwl(0 0 0.5u 0 0.505u 1)
-bcomp comp 0 v = v(transient) > 0.5 ? v(wave) : v(vdd) / 2 * (1 + tanh((v(inp) - v(v2) - offset) / 100u))
+vtransient transient_on 0 dc 0 pwl(0 0 0.5u 0 0.505u 1)
+bv1 v1 0 v = v(transient_on) > 0.5 ? v(v1_ramp) : v(force)
+bcomp comp 0 v = v(transient_on) > 0.5 ? v(wave) : v(vdd) / 2 * (1 + tanh((v(v1) - v(v2) - offset) / 100u))
+vpbiasc pbiasc 0 dc 0.85 pwl(0 0.85 70u 0.85 70.1u {0.85 + step} 75u {0.85 + step} 75.1u 0.85
++ {a_in + 0.5u} 0.85 {a_in + 0.8u} {0.85 + bump} {a_in + 1.5u} 0.85
++ 83u 0.85 83.5u {0.85 - dip} 84.5u 0.85
++ {b_in + 0.5u} 0.85 {b_in + 1u} {0.85 + late} {b_in + 2u} 0.85)
 """
 
 [[case]]
 name = "rise_slower"
 about = "no offset, COMP rises 150 ns and falls 80 ns after the trip point, so the rise sets delay_pct"
 stimulus = ".param offset=0 delay_rise=150n delay_fall=80n"
-expect = {delay_rise_ns = 150.0, delay_fall_ns = 80.0, t_ramp_us = 20.0, delay_pct = 0.75, offset_mv = 0.0, hysteresis_uv = 0.0, i_comp_na = 80.0}
+expect = {delay_rise_ns = 150.0, delay_fall_ns = 80.0, t_ramp_us = 20.0, delay_pct = 0.75, offset_mv = 0.0, hysteresis_uv = 0.0, i_timing_na = 80.0, pbiasc_kick_mv = 0.0}
 
 [[case]]
 name = "fall_slower"
@@ -63,3 +75,23 @@ stimulus = ".param offset=0 delay_rise=80n delay_fall=10u"
 fails = true
 figures = ["delay_fall_ns", "delay_pct"]
 shows = "t_out_b.*failed"
+
+[[case]]
+name = "pbiasc_kick"
+about = """PBIASC rises 1.5 mV after the rising decision and dips 2.5 mV after the swap, so the dip sets pbiasc_kick_mv.
+A 5 mV step that has settled well before the first decision is left out."""
+stimulus = ".param offset=0 delay_rise=80n delay_fall=80n step=5m bump=1.5m dip=2.5m"
+expect = {pbiasc_kick_mv = 2.5, delay_rise_ns = 80.0, delay_fall_ns = 80.0}
+
+[[case]]
+name = "pbiasc_kick_late"
+about = "PBIASC moves only after the falling decision, by 1 mV"
+stimulus = ".param offset=1.5m delay_rise=60n delay_fall=200n late=1m"
+expect = {pbiasc_kick_mv = 1.0}
+
+[[case]]
+name = "offset_alone"
+about = "with transient=0 the bench prints the dc trip point alone, here a -2.5 mV offset, and no delay"
+stimulus = """.param offset=-2.5m delay_rise=80n delay_fall=80n
+.param transient=0"""
+expect = {offset_mv = -2.5}

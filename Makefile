@@ -1,9 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout picture measures sim modes crossings test clean
+.PHONY: all logic layout picture measures sim modes comparator-mc crossings test clean
 
 all: logic
 
@@ -36,16 +34,23 @@ modes: logic layout
 	$(SIGNOFF) sim $(OUTSIDE) startup --corner tt,slow,fast --at supply_ramp=1 --out build/signoff/modes_supply
 	$(SIGNOFF) sim $(OUTSIDE) en_drop test_phase_a test_phase_b test_idle --corner tt --out build/signoff/modes
 
+# the comparator's offset over 200 mismatch samples of the extracted core
+comparator-mc: layout
+	$(SIGNOFF) sim signoff/cuatick_timing.toml comparator --corner tt --samples 200 --out build/signoff/comparator_mc
+
 crossings: logic layout
 	$(SIGNOFF) sim $(OUTSIDE) bias comparator period --corner slow_cold,fast_hot_low,ff_wcs,ss_bcs --samples 0 --out build/signoff/crossings
 
 measures:
 	python3 tests/measures.py
 
+# The drawn core's configuration runs beside the main one on a few cores, and its report follows.
 test: logic layout measures
-	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run signoff/cuatick_timing.toml -j 3 > build/cuatick_timing.log 2>&1 & timing=$$!; \
+	$(SIGNOFF) run signoff/cuatick.toml -j 8 || status=1; \
+	wait $$timing || status=1; \
+	cat build/cuatick_timing.log; exit $$status
 
 clean:
 	rm -rf build

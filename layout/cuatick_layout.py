@@ -5,7 +5,8 @@ usage: $PYTHON_EXE layout/cuatick_layout.py OUTPUT.gds
 
 V1 and everything on it lie above the axis y = 0, V2 and everything on it are
 their mirror image below it, except where the two nets cross: at the centre of the
-capacitor array and of the comparator's input quad. Units are microns.
+capacitor array and of the comparator's input quad, and where the quad's outputs swap
+sides beside it. Units are microns.
 """
 
 import os
@@ -336,179 +337,240 @@ def draw_comparator():
     block = Block("cuatick_comparator")
 
     # name: kind, w, l, x, y of the active centre, flip_x, flip_y
-    # The input pair is a cross quad about the origin, xm2 (INP) top left and bottom right.
+    # The input pair is a cross quad about the origin, INP (xm1) top left and bottom right. The loads and
+    # the second-stage pair on a lie above the axis, and their mirror images on b below it.
     devices = {
-        "xm2_1": ("pmos", 1, 0.5, -0.9, 1.4, False, False),
-        "xm1_1": ("pmos", 1, 0.5, 0.9, 1.4, True, False),
-        "xm1_2": ("pmos", 1, 0.5, -0.9, -1.4, False, True),
-        "xm2_2": ("pmos", 1, 0.5, 0.9, -1.4, True, True),
-        "xtail1": ("pmos", 1, 32, 23.0, 1.2, False, False),
-        "xtail2": ("pmos", 1, 32, 23.0, -1.2, False, True),
-        "xm3a": ("nmos", 0.22, 0.25, 7.5, 4.4, False, False),
-        "xm3b": ("nmos", 0.22, 0.25, 9.0, 4.4, False, False),
-        "xm4a": ("nmos", 0.22, 0.25, 11.0, 4.4, False, False),
-        "xm4b": ("nmos", 0.22, 0.25, 12.5, 4.4, False, False),
-        "xm5a": ("nmos", 0.22, 0.25, 14.5, 4.4, False, False),
-        "xm5b": ("nmos", 0.22, 0.25, 16.0, 4.4, False, False),
-        "xinv_n": ("nmos", 0.15, 0.13, 18.0, 4.4, False, False),
-        "xleg_n": ("nmos", 0.15, 5, 21.6, 4.4, False, False),
-        "xbuf_n": ("nmos", 0.15, 0.3, 25.5, 4.4, False, False),
-        "xm6": ("pmos", 0.25, 8, 11.2, -4.6, False, False),
-        "xleg_p": ("pmos", 0.15, 10, 22.0, -4.6, False, False),
-        "xinv_p": ("pmos", 0.15, 0.13, 28.2, -4.6, False, False),
-        "xoff": ("pmos", 0.15, 0.13, 29.8, -4.6, False, False),
-        "xbuf_p": ("pmos", 0.3, 0.3, 31.5, -4.6, False, False),
+        "xm1a": ("pmos", 1, 1, -0.69, 1.4, False, False),
+        "xm2a": ("pmos", 1, 1, 0.69, 1.4, True, False),
+        "xm2b": ("pmos", 1, 1, -0.69, -1.4, False, True),
+        "xm1b": ("pmos", 1, 1, 0.69, -1.4, True, True),
+        "xda1": ("nmos", 0.5, 0.5, 5.2, 1.4, False, False),
+        "xda2": ("nmos", 0.5, 0.5, 6.08, 1.4, False, False),
+        "xxa": ("nmos", 0.5, 0.5, 6.96, 1.4, False, False),
+        "xdb1": ("nmos", 0.5, 0.5, 5.2, -1.4, False, True),
+        "xdb2": ("nmos", 0.5, 0.5, 6.08, -1.4, False, True),
+        "xxb": ("nmos", 0.5, 0.5, 6.96, -1.4, False, True),
+        "xm5": ("pmos", 0.5, 0.5, 8.9, 1.4, False, False),
+        "xm6": ("pmos", 0.5, 0.5, 8.9, -1.4, False, True),
+        "dummy_top": ("pmos", 1, 8, 17.54, 5.6, False, False),
+        "xtail1a": ("pmos", 1, 8, 17.54, 4.0, False, False),
+        "xtail2a": ("pmos", 1, 8, 17.54, 2.4, False, False),
+        "xtail1b": ("pmos", 1, 8, 17.54, 0.8, False, False),
+        "xtail2b": ("pmos", 1, 8, 17.54, -0.8, False, False),
+        "xtail1c": ("pmos", 1, 8, 17.54, -2.4, False, False),
+        "xtail2c": ("pmos", 1, 8, 17.54, -4.0, False, False),
+        "dummy_bottom": ("pmos", 1, 8, 17.54, -5.6, False, False),
+        "xm7": ("nmos", 0.3, 0.5, 25.0, 6.4, False, False),
+        "xm9": ("nmos", 0.3, 0.5, 25.88, 6.4, False, False),
+        "xm8": ("nmos", 0.3, 0.5, 27.5, 6.4, False, False),
+        "xm10a": ("nmos", 0.3, 0.5, 28.38, 6.4, False, False),
+        "xm10b": ("nmos", 0.3, 0.5, 29.26, 6.4, False, False),
+        "xinv_n": ("nmos", 0.15, 0.13, 31.4, 6.4, False, False),
+        "xleg_n": ("nmos", 0.15, 5, 34.97, 6.4, False, False),
+        "xbuf_n": ("nmos", 0.15, 0.3, 38.62, 6.4, False, False),
+        "xm11": ("pmos", 0.15, 0.5, 25.0, -6.4, False, False),
+        "xoff_pull": ("pmos", 0.15, 1, 26.87, -6.4, False, False),
+        "xm12a": ("pmos", 0.15, 0.5, 28.72, -6.4, False, False),
+        "xm12b": ("pmos", 0.15, 0.5, 30.32, -6.4, False, False),
+        "xoff": ("pmos", 0.15, 0.13, 31.735, -6.4, False, False),
+        "xinv_p": ("pmos", 0.15, 0.13, 32.935, -6.4, False, False),
+        "xleg_p": ("pmos", 0.15, 10, 39.07, -6.4, False, False),
+        "xbuf_p": ("pmos", 0.3, 0.3, 45.29, -6.4, False, False),
     }
     m = {name: Mos(block, *spec[:5], flip_x=spec[5], flip_y=spec[6]) for name, spec in devices.items()}
 
     def at(name, end):
         return m[name].strip(end)
 
-    def riser(point, y, bottom="m1"):
-        """Metal3 from a metal1 point (or a metal2 one) to a metal2 lane at y."""
-        if bottom == "m1":
-            block.via("via1", *point)
+    def riser(point, y):
+        """Metal3 from a metal1 point to a metal2 lane at y."""
+        block.via("via1", *point)
         block.via("via2", *point)
         block.wire("m3", [point, (point[0], y)])
         block.via("via2", point[0], y)
 
     def bridge(left, right, y):
-        block.wire("m1", [(at(left, "b")[0], y), (at(right, "a")[0], y)], 0.16)
+        block.wire("m1", [(at(left, "b")[0], y), (at(right, "a")[0], y)], 0.3)
         return (at(left, "b")[0] + at(right, "a")[0]) / 2
 
-    # input pair: gate contacts towards the axis, the inputs crossing at the centre
-    pads = {name: m[name].pad(-1 if m[name].active.center().y > 0 else 1) for name in ("xm2_1", "xm1_1", "xm1_2", "xm2_2")}
-    inp_a, inn_a, inn_b, inp_b = (pads[name] for name in ("xm2_1", "xm1_1", "xm1_2", "xm2_2"))
-    for x, y in pads.values():
+    def cross(left, right, gap, bottom, top):
+        """Two nets swap sides on the axis: one from (left, +gap) to (right, -gap) on bottom, the other, its
+        mirror image, on top."""
+        block.wire(bottom, [(left, gap), (left, 0), (right, 0), (right, -gap)])
+        for x, y in ((right, gap), (left, -gap)):
+            block.stack(x, y, bottom, top)
+        block.wire(top, [(right, gap), (right, 0), (left, 0), (left, -gap)])
+
+    vdd_rail, vss_rail = -7.0, 7.8
+
+    # input quad: shared tail strip in the middle, gate contacts towards the axis
+    pads = {name: m[name].pad(-1 if m[name].active.center().y > 0 else 1) for name in ("xm1a", "xm2a", "xm2b", "xm1b")}
+    for x, y in (pads["xm1a"], pads["xm1b"]):
         block.via("via1", x, y)
-    block.wire("m2", [inp_a, (inp_a[0], 0), (inp_b[0], 0), inp_b])
-    for x, y in (inn_a, inn_b):
-        block.via("via2", x, y)
-    block.wire("m3", [inn_a, (inn_a[0], 0), (inn_b[0], 0), inn_b])
-
-    # tail: inner strips, the pair's own well tie and the two tail drains
-    for y in (1.4, -1.4):
-        block.wire("m1", [(-0.46, y), (0.46, y)], 0.2)
+    cross(pads["xm1a"][0], pads["xm1b"][0], pads["xm1a"][1], "m2", "m3")
+    for x, y in (pads["xm2a"], pads["xm2b"]):
+        block.via("via1", x, y)
     block.wire("m1", [(0, -1.4), (0, 1.4)], 0.2)
-    block.wire("m1", [(0, 0), (at("xtail1", "a")[0], 0)], 0.2)
-    block.wire("m1", [at("xtail1", "a"), at("xtail2", "a")], 0.16)
-    ntap(block, 3.5, 0, 1, 1)
-    block.box("nwell", -2.2, -2.3, 4.3, 2.3)
-    block.box("psd", -1.7, -2.2, 1.7, 2.2)
+    block.wire("m1", [(0, 0), (4.9, 0)], 0.2)
+    ntap(block, 2.4, 0, 1, 1)
+    block.box("nwell", -1.84, -2.21, 3.14, 2.21)
+    block.box("psd", -1.71, -2.2, 1.71, 2.2)
 
-    # first-stage drains: stage1 around the right on metal3, mirror around the left on metal4
-    for name, top in (("xm2_1", "m3"), ("xm2_2", "m3"), ("xm1_1", "m4"), ("xm1_2", "m4")):
+    # a and b swap sides between the quad and the loads, a on the left above the axis
+    left, right = 3.5, 4.2
+    cross(left, right, 0.5, "m2", "m3")
+    for side in (1, -1):
+        block.wire("m2", [(left, 0.5 * side), (left, 2.6 * side)])
+        block.wire("m2", [(right, 0.5 * side), (right, 2.05 * side)])
+        outer = at("xm1a" if side > 0 else "xm2b", "a")
+        inner = at("xm2a" if side > 0 else "xm1b", "a")
+        block.wire("m1", [outer, (outer[0], 2.6 * side), (left, 2.6 * side)])
+        block.via("via1", left, 2.6 * side)
+        block.wire("m1", [inner, (right, inner[1])])
+        block.via("via1", right, inner[1])
+
+    # first-stage loads: two diodes and the cross-coupled unit on each side, one diffusion
+    for side, (diode1, diode2, cross_unit, pair) in ((1, ("xda1", "xda2", "xxa", "xm5")), (-1, ("xdb1", "xdb2", "xxb", "xm6"))):
+        gates = [m[name].pad(side) for name in (diode1, diode2, cross_unit)]
+        drains = (at(diode1, "b")[0], at(cross_unit, "b")[0])
+        sources = (at(diode1, "a")[0], at(diode2, "b")[0])
+        block.wire("m1", [gates[0], gates[1]])
+        block.wire("m1", [(drains[0], 1.4 * side), (drains[0], gates[0][1])], 0.16)
+        pad = m[pair].pad(-side)
+        block.via("via1", left, pad[1])
+        block.wire("m1", [(left, pad[1]), pad])
+        for x in drains:
+            block.wire("m1", [(x, 1.4 * side), (x, pad[1])], 0.16)
+        block.via("via1", *gates[2])
+        block.wire("m2", [(right, gates[2][1]), gates[2]])
+        ground = 3.0 * side
+        for x in sources:
+            block.wire("m1", [(x, 1.4 * side), (x, ground)], 0.16)
+        ptap(block, 7.6, ground, 1, 1)
+        block.wire("m1", [(sources[0], ground), (7.6, ground)], 0.3)
+        block.via("via1", 7.6, ground)
+        block.via("via1", 7.6, vss_rail * side)
+        block.wire("m2", [(7.6, ground), (7.6, vss_rail * side)], 0.3)
+
+    # second-stage pair in its own well, sources joined across the axis
+    steer_x = at("xm5", "b")[0]
+    block.wire("m1", [(steer_x, 1.4), (steer_x, -1.4)], 0.2)
+    ntap(block, 10.3, 0, 1, 1)
+    block.box("nwell", 7.99, -1.96, 11.04, 1.96)
+
+    # tail column: drains to the tail and steer spines on the left, sources to VDD on the right
+    tail_spine, steer_spine = 12.2, 12.8
+    block.wire("m1", [(steer_x, 0), (steer_spine, 0)], 0.2)
+    block.via("via1", steer_spine, 0)
+    block.via("via1", 4.9, 0)
+    block.wire("m2", [(4.9, 0), (tail_spine, 0)])
+    for name, spine in (("xtail1a", tail_spine), ("xtail2a", steer_spine), ("xtail1b", tail_spine),
+                        ("xtail2b", steer_spine), ("xtail1c", tail_spine), ("xtail2c", steer_spine)):
         x, y = at(name, "a")
-        block.box("m1", x - 0.15, y - 0.3, x + 0.15, y + 0.3)
-        block.stack(x, y + 0.2 * (1 if y > 0 else -1), "m1", top)
-    top_left, bottom_right = at("xm2_1", "a"), at("xm2_2", "a")
-    top_right, bottom_left = at("xm1_1", "a"), at("xm1_2", "a")
-    block.wire("m3", [(top_left[0], 1.6), (top_left[0], 2.8), (2.7, 2.8), (2.7, -2.8), (bottom_right[0], -2.8), (bottom_right[0], -1.6)])
-    block.wire("m4", [(top_right[0], 1.6), (top_right[0], 2.4), (-2.7, 2.4), (-2.7, -2.4), (bottom_left[0], -2.4), (bottom_left[0], -1.6)])
-
-    # tail bias, one contact between the two tail devices
-    x = m["xtail1"].gate.center().x
-    block.box("poly", x - 0.5, m["xtail2"].gate.top, x + 0.5, m["xtail1"].gate.bottom)
+        block.wire("m1", [(x, y), (spine, y)], 0.2)
+        block.via("via1", spine, y)
+    block.wire("m2", [(tail_spine, -2.4), (tail_spine, 4.0)])
+    block.wire("m2", [(steer_spine, -4.0), (steer_spine, 2.4)])
+    x = m["xtail1a"].gate.center().x
+    block.box("poly", x - 0.5, m["xtail2c"].gate.bottom, x + 0.5, m["xtail1a"].gate.top)
     block.box("cont", x - 0.08, -0.08, x + 0.08, 0.08)
     block.box("m1", x - 0.15, -0.16, x + 0.15, 0.16)
     pbiasc = (x, 0)
 
-    # supplies
-    vdd_rail, vss_rail = -7.0, 6.6
-    block.wire("m1", [(5.0, vdd_rail), (40.8, vdd_rail)], 0.4)
-    block.wire("m1", [(5.0, vss_rail), (27.0, vss_rail)], 0.4)
-    block.wire("m1", [(40.4, vdd_rail), (40.4, 1.7)], 0.4)
-    for name in ("xtail1", "xtail2"):
-        block.wire("m1", [at(name, "b"), (40.4, at(name, "b")[1])], 0.3)
-    ntap(block, 40.4, -3.0, 1, 3)
-    ntap(block, 7.5, -6.2, 1, 1)
-    block.wire("m1", [(7.5, -6.2), (7.5, vdd_rail)], 0.84)
-    ptap(block, 6.0, vss_rail, 1, 1)
+    # column supply: dummies whole, both ends and the tie
+    vdd_x = at("xtail1a", "b")[0]
+    for name, side in (("dummy_top", 1), ("dummy_bottom", -1)):
+        x, y = m[name].pad(side)
+        block.wire("m1", [(x, y), (x, 7.0 * side)], 0.3)
+        for end in ("a", "b"):
+            strip = at(name, end)
+            block.wire("m1", [strip, (strip[0], 7.0 * side)], 0.16)
+    block.wire("m1", [(at("xtail1a", "a")[0], 7.0), (vdd_x, 7.0)], 0.3)
+    block.wire("m1", [(vdd_x, -7.0), (vdd_x, 7.0)], 0.3)
+    ntap(block, 22.7, 0, 1, 1)
+    block.wire("m1", [(vdd_x, 0), (22.7, 0)], 0.3)
+    block.box("psd", 13.02, -6.4, 22.06, 6.4)
 
-    # NMOS row, gates contacted above
-    row = 4.4
-    gate = {name: m[name].pad(1, reach=0.6) for name in ("xm3a", "xm3b", "xm4a", "xm4b", "xm5a", "xm5b", "xinv_n", "xleg_n", "xbuf_n")}
-    for left, right in (("xm3a", "xm3b"), ("xm4a", "xm4b"), ("xm5a", "xm5b"), ("xleg_n", "xbuf_n")):
-        x = bridge(left, right, row)
-        block.wire("m1", [(x, row), (x, vss_rail)], 0.2)
+    # rails; the ground rails reach the top cell at their right ends
+    east = 47.6
+    block.wire("m1", [(-2.2, vdd_rail), (east - 0.4, vdd_rail)], 0.4)
+    for side in (1, -1):
+        block.wire("m1", [(7.0, vss_rail * side), (east, vss_rail * side)], 0.4)
+
+    # NMOS row of the second stage and output, gates contacted below
+    row = 6.4
+    gate = {name: m[name].pad(-1, reach=0.6) for name in ("xm7", "xm9", "xm8", "xm10a", "xm10b", "xinv_n", "xleg_n", "xbuf_n")}
+    for x in (at("xm7", "b")[0], at("xm8", "b")[0], at("xm10b", "b")[0], at("xleg_n", "b")[0], at("xbuf_n", "a")[0]):
+        block.wire("m1", [(x, row), (x, vss_rail)], 0.16)
+    ptap(block, 23.6, vss_rail, 1, 1)
+    ptap(block, 40.4, vss_rail, 1, 1)
     bridge("xinv_n", "xleg_n", row)
 
-    # mirror and stage1 lanes over the diode and load units
-    lane = {"mirror": 5.4, "stage1": 5.9}
-    block.wire("m2", [(6.2, lane["mirror"]), (gate["xm4a"][0], lane["mirror"])])
-    block.wire("m2", [(at("xm4a", "a")[0], lane["stage1"]), (gate["xm5b"][0], lane["stage1"])])
-    for name, net in (("xm3a", "mirror"), ("xm3b", "mirror"), ("xm4a", "mirror"), ("xm4b", "stage1"), ("xm5a", "stage1"), ("xm5b", "stage1")):
-        block.via("via1", *gate[name])
-        block.wire("m2", [gate[name], (gate[name][0], lane[net])])
-    for name, end, net in (("xm3a", "a", "mirror"), ("xm3b", "b", "mirror"), ("xm4a", "a", "stage1"), ("xm4b", "b", "stage1")):
-        riser(at(name, end), lane[net])
-    block.box("m2", gate["xm4b"][0] - 0.1, lane["stage1"] - 0.19, at("xm4b", "b")[0], lane["stage1"] + 0.19)
+    # PMOS row below, gates contacted above
+    prow = -6.4
+    pgate = {name: m[name].pad(1, reach=0.6) for name in ("xm11", "xoff_pull", "xm12a", "xm12b", "xoff", "xinv_p", "xleg_p", "xbuf_p")}
+    for x in (at("xm11", "a")[0], at("xoff_pull", "b")[0], at("xm12a", "a")[0], at("xm12b", "b")[0],
+              at("xoff", "a")[0], at("xleg_p", "b")[0], at("xbuf_p", "a")[0]):
+        block.wire("m1", [(x, prow), (x, vdd_rail)], 0.16)
+    ntap(block, 46.9, prow, 1, 1)
+    block.box("nwell", 12.89, -6.41, 23.44, 6.41)
+    block.box("nwell", 22.0, -7.3, 47.64, -5.5)
+    block.box("psd", 24.2, -6.775, 45.96, -6.025)
 
-    # first-stage drains up to the lanes
-    block.wire("m3", [(2.7, 2.8), (2.7, 3.6), (at("xm4a", "a")[0], 3.6), at("xm4a", "a")])
-    block.stack(-2.7, 2.4, "m2", "m4")
-    block.wire("m2", [(-2.7, 2.4), (-2.7, 3.2), (6.2, 3.2), (6.2, lane["mirror"])])
+    # up and down from the pair over the column; the diodes' gates and drains joined in the row
+    for side, pair, lane, first, last in ((1, "xm5", 4.6, "xm7", "xm9"), (-1, "xm6", -4.6, "xm8", "xm10b")):
+        x, y = at(pair, "a")
+        block.wire("m1", [(x, y), (x, 2.4 * side)], 0.2)
+        block.via("via1", x, 2.4 * side)
+        drain = at(first, "a")
+        block.wire("m1", [drain, (drain[0], gate[first][1])], 0.2)
+        block.wire("m1", [(drain[0], gate[first][1]), gate[last]], 0.32)
+        block.wire("m2", [(x, 2.4 * side), (x, lane), (gate[first][0] if side < 0 else drain[0], lane)])
+    # up enters its row on metal2, down on metal3 because it crosses every lane
+    block.via("via1", at("xm7", "a")[0], gate["xm7"][1])
+    block.wire("m2", [(at("xm7", "a")[0], 4.6), (at("xm7", "a")[0], gate["xm7"][1])])
+    block.via("via2", gate["xm8"][0], -4.6)
+    block.wire("m3", [(gate["xm8"][0], -4.6), gate["xm8"]])
+    block.stack(*gate["xm8"], "m1", "m3")
 
-    # upper lanes: stage2, drive, EN and COMP, each ending at its column
-    stage2, drive, en, comp = 7.0, 7.5, 8.0, 8.5
-    for name, end in (("xm5a", "a"), ("xm5b", "b")):
-        riser(at(name, end), stage2)
-    block.wire("m2", [(at("xm5a", "a")[0], stage2), (34.0, stage2)])
-    block.via("via1", *gate["xinv_n"])
-    block.wire("m2", [gate["xinv_n"], (gate["xinv_n"][0], stage2)])
-    riser(at("xinv_n", "a"), drive)
-    riser(gate["xbuf_n"], drive)
-    block.wire("m2", [(at("xinv_n", "a")[0], drive), (35.0, drive)])
-    riser(gate["xleg_n"], en)
-    block.wire("m2", [(gate["xleg_n"][0], en), (36.0, en)])
-    comp_stub = (26.6, row)
-    block.wire("m1", [at("xbuf_n", "b"), comp_stub], 0.2)
-    riser(comp_stub, comp)
-    block.wire("m2", [(comp_stub[0], comp), (37.0, comp)])
+    # pull, stage2 and the output nodes on metal2 lanes between the rows
+    lane = {"drive": 3.8, "pull": 3.0, "stage2": 2.2, "en": 1.4, "comp": 0.6}
+    pull_pad = pgate["xm11"]
+    block.wire("m1", [pull_pad, (at("xm11", "b")[0], pull_pad[1]), at("xm11", "b")])
+    bridge("xm11", "xoff_pull", prow)
+    block.wire("m1", [pgate["xm12a"], pgate["xm12b"]])
+    bridge("xm12a", "xm12b", prow)
+    drive_low = (bridge("xoff", "xinv_p", prow), prow)
+    bridge("xinv_p", "xleg_p", prow)
+    drive_high = (at("xinv_n", "a")[0] - 0.5, row)
+    block.wire("m1", [at("xinv_n", "a"), drive_high], 0.2)
+    comp_high = (at("xbuf_n", "b")[0] + 0.6, row)
+    block.wire("m1", [at("xbuf_n", "b"), comp_high], 0.2)
+    comp_low = (at("xbuf_p", "b")[0] + 0.3, prow)
+    block.wire("m1", [at("xbuf_p", "b"), comp_low], 0.3)
+    # stage2's PMOS drains climb under its NMOS drain, so both risers end on one via
+    stage2_low = (at("xm10a", "b")[0], prow)
+    block.wire("m1", [at("xm12a", "b"), stage2_low], 0.3)
+    nets = {
+        "pull": [at("xm9", "b"), pull_pad, pgate["xm12b"]],
+        "stage2": [at("xm10a", "b"), gate["xinv_n"], stage2_low, pgate["xinv_p"]],
+        "drive": [drive_high, gate["xbuf_n"], drive_low, pgate["xbuf_p"]],
+        "en": [gate["xleg_n"], pgate["xoff_pull"], pgate["xoff"]],
+        "comp": [comp_high, comp_low],
+    }
+    for net, points in nets.items():
+        for point in points:
+            riser(point, lane[net])
+        xs = [x for x, _ in points]
+        block.wire("m2", [(min(xs), lane[net]), (max(xs), lane[net])])
 
-    # PMOS row below the tails, gates contacted below
-    prow = -4.6
-    pgate = {name: m[name].pad(-1, reach=0.6) for name in ("xm6", "xleg_p", "xinv_p", "xoff", "xbuf_p")}
-    block.wire("m1", [at("xm6", "b"), (at("xm6", "b")[0], vdd_rail)], 0.16)
-    block.wire("m1", [at("xleg_p", "a"), (at("xleg_p", "a")[0], vdd_rail)], 0.16)
-    bridge("xleg_p", "xinv_p", prow)
-    drive_low = (bridge("xinv_p", "xoff", prow), prow)
-    x = bridge("xoff", "xbuf_p", prow)
-    block.wire("m1", [(x, prow), (x, vdd_rail)], 0.2)
-
-    # lower lanes, fed by metal3 columns from the upper ones
-    low = {"stage2": -9.0, "drive": -9.6, "en": -10.2, "comp": -10.8}
-    for x, y_from, y_to in ((34.0, stage2, low["stage2"]), (35.0, drive, low["drive"]), (36.0, en, low["en"]), (37.0, comp, low["comp"])):
-        block.via("via2", x, y_from)
-        block.wire("m3", [(x, y_from), (x, y_to)])
-        block.via("via2", x, y_to)
-    riser(at("xm6", "a"), low["stage2"])
-    riser(pgate["xinv_p"], low["stage2"])
-    block.wire("m2", [(at("xm6", "a")[0], low["stage2"]), (34.0, low["stage2"])])
-    riser(drive_low, low["drive"])
-    riser(pgate["xbuf_p"], low["drive"])
-    block.wire("m2", [(drive_low[0], low["drive"]), (35.0, low["drive"])])
-    riser(pgate["xoff"], low["en"])
-    block.wire("m2", [(pgate["xoff"][0], low["en"]), (36.0, low["en"])])
-    comp_low = (at("xbuf_p", "b")[0] + 0.7, prow)
-    block.wire("m1", [at("xbuf_p", "b"), comp_low], 0.2)
-    riser(comp_low, low["comp"])
-    block.wire("m2", [(comp_low[0], low["comp"]), (37.0, low["comp"])])
-
-    # PBIASC to xm6; the long PMOS leg's gate to the ground rail of the top cell
-    block.via("via1", *pbiasc)
-    block.via("via1", *pgate["xm6"])
-    block.wire("m2", [pbiasc, (pbiasc[0], -3.2), (pgate["xm6"][0], -3.2), pgate["xm6"]])
-    riser(pgate["xleg_p"], -12.5)
-    block.via("via1", pgate["xleg_p"][0], -12.5)
-
-    # wells and implant of the supply devices
-    block.box("nwell", 6.5, -8.0, 41.5, 2.1)
-    block.box("psd", 6.7, -5.5, 38.8, 1.9)
+    # the long PMOS leg's gate to the ground rail below
+    riser(pgate["xleg_p"], -vss_rail)
+    block.via("via1", pgate["xleg_p"][0], -vss_rail)
 
     return block, {
-        "V1_pad": inp_a, "V2_pad": inn_b, "PBIASC": pbiasc, "VDD": (5.0, vdd_rail), "VSS": (5.0, vss_rail),
-        "EN": gate["xleg_n"], "COMP": comp_stub,
+        "V1_pad": pads["xm1a"], "V2_pad": pads["xm2b"], "PBIASC": pbiasc, "VDD": (-2.2, vdd_rail), "VSS": (east, vss_rail),
+        "EN": gate["xleg_n"], "COMP": comp_high,
     }
 
 
@@ -562,15 +624,14 @@ def draw_top():
     comparator_supply = point(comparator_points, "VDD", "comparator")
     for side in (1, -1):
         top.wire("m1", [(switch_ground[0] - 0.2, 5.0 * side), (switch_ground[0] - 0.2, rail * side)], 0.4)
-        top.wire("m1", [(switch_ground[0] - 0.4, rail * side), (comparator_supply[0] + 37.0, rail * side)], 0.6)
-    top.wire("m1", [comparator_ground, (comparator_ground[0], rail)], 0.4)
+        top.wire("m1", [(switch_ground[0] - 0.4, rail * side), (comparator_ground[0] + 0.3, rail * side)], 0.6)
+    mirrored(top, "m1", [(comparator_ground[0] + 0.1, comparator_ground[1]), (comparator_ground[0] + 0.1, rail)], 0.4)
     east, supply_rail = point(source_points, "VDD_east", "sources")
-    top.wire("m1", [(east, -supply_rail), (comparator_supply[0] - 7.0, -supply_rail),
-                    (comparator_supply[0] - 7.0, comparator_supply[1]), (comparator_supply[0] + 0.2, comparator_supply[1])], 0.4)
+    top.wire("m1", [(east, -supply_rail), (comparator_supply[0], -supply_rail), comparator_supply], 0.4)
 
     # The supply wire crosses V2 on its way into the comparator. Its stub above crosses V1 alike.
-    top.wire("m1", [(east, supply_rail), (comparator_supply[0] - 7.0, supply_rail),
-                    (comparator_supply[0] - 7.0, -comparator_supply[1]), (comparator_supply[0] - 3.0, -comparator_supply[1])], 0.4)
+    top.wire("m1", [(east, supply_rail), (comparator_supply[0], supply_rail),
+                    (comparator_supply[0], -comparator_supply[1]), (comparator_supply[0] + 4.0, -comparator_supply[1])], 0.4)
 
     # labels
     labels = {

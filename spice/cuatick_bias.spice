@@ -26,7 +26,7 @@ xmk13 PMIRROR NBIAS DEGEN VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68
 xmk14 PMIRROR NBIAS DEGEN VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk15 PMIRROR NBIAS DEGEN VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk16 PMIRROR NBIAS DEGEN VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 27 segments of the timing resistor's rppd unit, about 5 MOhm
+* 27 segments of 0.5u/362u rppd, the timing resistor's material, about 5 MOhm
 xr1 DEGEN r1 VSS rppd w=0.5u l=362u
 xr2 r1 r2 VSS rppd w=0.5u l=362u
 xr3 r2 r3 VSS rppd w=0.5u l=362u

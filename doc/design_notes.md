@@ -48,7 +48,7 @@ At ff, 1.32 V and 27 C the clock showed an extra pulse on every falling edge, wh
 
 ## Comparator stuck high in one mismatch sample
 
-In the sign-off run on commit 9d7d52c, mismatch sample 30 of the period bench started in phase 1 and never left it. V2 ramped past V1 and on to the supply while COMP stayed high. With all of the tail current, the first-stage output rose only to 0.245 V, which was not enough for the second-stage NMOS to pull its output down against the PBIAS load. The first-stage diode and the second-stage NMOS are units of 0.22 um by 0.25 um, so their threshold mismatch is tens of millivolts and can undo the current ratio between them. The other 29 samples give a period sigma of 0.050%. The comparator is being reworked with larger units and a load on PBIAS that does not change with its state, and the row stays open until then.
+In the sign-off run on commit 9d7d52c, mismatch sample 30 of the period bench started in phase 1 and never left it. V2 ramped past V1 and on to the supply while COMP stayed high. With all of the tail current, the first-stage output rose only to 0.245 V, which was not enough for the second-stage NMOS to pull its output down against its fixed PBIAS load. The first-stage diode and the second-stage NMOS were units of 0.22 um by 0.25 um, so their threshold mismatch was tens of millivolts and could undo the current ratio between them. The remade comparator (below) has no fixed load on its high-gain node: the second stage steers one tail current between two mirrors, so a mismatch can only move the balance point.
 
 ## Test-mode counts about 12 counts high
 
@@ -68,3 +68,71 @@ The first testmode runs printed "time reversal in Icarus Shim VPI" at each PHT c
 ## Power bench too slow with the kit cells
 
 With the 213 cells of the test logic in the netlist, every time point cost about 85 ms, and the first power bench (400 us with a 40 ns step) ran for more than 14 minutes without finishing. The bench now averages over whole periods 3 and 4, ends at 190 us and lets the step grow to 200 ns between edges. It finishes in about 12 minutes at tt, and the logic has a supply of its own so that its share is printed too.
+
+## Comparator remade for offset and a quiet bias
+
+The remade comparator has a PMOS input pair of two 1u/1u units a side (drawn as a cross quad), a symmetric first-stage load of two diodes and one cross-coupled unit a side (0.5u/0.5u), a PMOS pair that steers a second tail current between two NMOS diodes, and mirrors that fold both currents into one output node ahead of the long-legged inverter. Each tail is three 1u/8u units on PBIASC, whose branch is one NBIAS sink unit into one such unit (about 14 nA at tt), with 216 fF of MIM from PBIASC to VDD. Because both inputs see the same load, the extracted core balances V1 and V2 within 0.06 fF.
+
+Offset and delay did not close together at this current. Three sizings were run, each with the delay bench at tt, slow and fast and the dc trip point over fixed-seed mismatch samples at tt (scratch decks with the real bias, the kit's mismatch models and seeds 1 to N):
+
+| Attempt | First-stage loads, second-stage units | Offset sigma | Delay, tt / fast / slow |
+|---|---|---|---|
+| 1 | three diodes and two cross units of 0.5u/0.5u; mirrors 0.5u/1u, pair 1u/1u | 5.9 mV (16 seeds) | 186 / 123 / 240 ns (1.2%, 1.0%, 1.3%) |
+| 2 | two diodes and one cross unit of 0.7u/0.7u; mirrors 0.4u/0.7u, pair 0.7u/0.7u | 7.6 mV (40 seeds) | 144 / 107 / 186 ns (0.94%, 0.87%, 0.99%) |
+| 3, kept | two diodes and one cross unit of 0.5u/0.5u; mirrors 0.3u/0.5u, pair 0.5u/0.5u | 9.8 mV (40 seeds) | 119 / 91 / 151 ns (0.78%, 0.74%, 0.81%) |
+
+Only the third leaves margin on the delay row once the core is extracted, so it was kept, and the offset row stays open at its figure. The second stage's small mirror units set most of the offset (about 7 mV of the 9.8 mV by their area), and larger units slow the output node, which integrates the difference of two small currents. The systematic offset is −3.6 mV at tt and −9.1 mV at fast (comparator bench, schematic), which moves the duty cycle by under 1% and cancels in the period.
+
+The comparator draws about 172 nA at tt with its branch (a scratch deck averaging both output states), 12 nA over its 160 nA budget, because the up current is folded through a second mirror and that mirror's short units carry about 1.5 times the current of their diode. The whole timer measured 426 nW (power bench at tt, schematic core), inside the 500 nW row.
+
+## Comparator decisions still move PBIASC
+
+With the comparator on its own branch, the testmode bench read 0.72 counts at tt on the schematic core, against 13.7 counts for the first comparator. PBIASC still moves by 0.51 mV at tt, 0.55 mV at slow and 0.70 mV at fast (comparator bench), and the largest move is at the swap, where both inputs step by I·R. A 216 fF capacitor on PBIASC brought the move at a decision from 0.39 mV to 0.28 mV in a scratch run. The test-mode rows show whether the rest matters.
+
+## Bias diode too slow as the resistor branch
+
+Making the resistor branch of the beta multiplier a diode of two source-pair units in series, with a second such pair mirroring into NBIAS, put six large units on PBIAS. At 25 nA the current settled to 1% only 43 us after EN at tt in a scratch run. PBIAS is now a branch of its own: two NBIAS sink units feed a diode of four source units in series, so only the diode and the two sources load the node. The core mirror uses small 1u/8u units.
+
+## Gate tunnelling in the bias
+
+The kit's low-voltage NMOS leaks about 0.32 nA/um² through the gate at 1.2 V and 27 C, and 2.8 nA/um² at ff, 1.32 V and 70 C. An EN-gated injector switch of 0.3u/2u, whose channel sat at NBIAS, raised the fast-corner current by 17%. A 0.15u/8u switch gated by START leaked 1.3 nA out of the core mirror at fast, because long devices have the lowest threshold there. The start-up switches are now minimum length and minimum area.
+
+## Bias start-up overshoot from the injector
+
+An injector from the core mirror into NBIAS raised NBIAS to about 0.5 V, and the source current overshot 4 to 15 times for a few microseconds after EN. The injector now pulls the core mirror into the top of the bias resistor, which bounds its current. The overshoot is gone at tt and slow and is 27% at fast, and the current settles to 1% in 20 to 27 us (bias bench).
+
+## Bias off current
+
+With EN low at fast, sink units with almost no gate voltage and 1.32 V across them leak about 1.4 nA each. An EN switch between PBIAS and its two sinks, and an EN switch in series with the start-up detector, cut the reference's own share to 3 nA at fast and 0.2 nA at tt.
+
+## Phase select hazard when TEST falls in phase B
+
+With COMP and PHT both high, dropping TEST takes sel down to 0.61 V at tt (0.55 V at fast) for about 0.1 ns, because TEST raises nb directly while na falls only after the testb inverter. The phase latch filters the pulse at all three corners in scratch runs of the phase block alone: the phase stays high, C2 keeps its charge and CLK shows no pulse. The mode-change run of this case is in the design review.
+
+## Source current read by device name
+
+The first start-up bench read source 1's drain current by its device name inside the core. Under extraction the devices are renumbered, and the source was split into two series units, so the name no longer existed. The bench now takes the current from the time V1 needs to ramp from 30 mV to 120 mV in phase 0 of cycle 4 against cycle 12, which needs only the net V1.
+
+## Split mirror devices carry 9% more current
+
+Splitting a 1u/32u mirror device into two 0.5 um units in parallel raised its current from 49.9 nA to 54.5 nA against a 1 um diode in a scratch run at tt, a narrow-width effect of the kit. Each source is now two 1u/16u units in series, and the bias diode is four of the same units in series, so the pair is drawn A B B A with the width unchanged.
+
+## Layout: devices placed by the wrong active box
+
+The first DRC of the drawn core reported dozens of front-end errors, among them contacts on gate poly over active and short gate end caps. The kit's MOS PCells draw several Activ shapes (corner pieces, and dogbones under 0.3 um), and the script had taken the first one as the device. Devices are now placed by the bounding box of all their Activ and poly shapes.
+
+## Layout: via pads under minimum area and off grid
+
+The second DRC run found Metal2 to Metal4 pads of 0.3 um by 0.3 um under the 0.144 um² minimum area, same-net notches, and Metal1 edges off the 5 nm grid where wires met at computed midpoints. Pads on Metal2 to Metal5 are now 0.38 um square and every coordinate is snapped to 5 nm.
+
+## Layout: wells far from their ties
+
+LU.a flagged PMOS active more than 20 um from a well tie in the 32 um source devices and in the comparator's output row. Well ties were added at the far end of the source pair and beside the comparator's PMOS row. A VDD tie placed just outside the comparator's tail column, in a small well of its own, came 0.77 um from the n-buried-layer shape that the kit's deck derives from the wide well (NBL.b, 1.5 um), so the tie now sits inside the column's well.
+
+## Layout: V2 crossed wires that V1 did not
+
+The first extraction gave V2 0.05 fF more than V1 in wiring, because the supply wire into the comparator crossed only V2's entry. A stub of that wire now crosses V1 in the same way. The A B B A source column later raised the difference to 0.021 fF, because the extraction sees coupling up to 8 um sideways and the two halves' ends carried different metal. Both supplies now climb on metal2 in the same shape, and the wiring difference is 0.011 fF.
+
+## Ramp-node balance set by the comparator's inputs
+
+With the first comparator the balance bench read 0.71 fF between V1 and V2 on the extracted core, against 0.2 fF, and 0.86 to 0.88 fF on the schematic. With the input-pair gates tied away from V1 and V2 the difference was 0.011 fF, so it came from the comparator: INP drove the high-gain first-stage output and INN the diode node, and their gate-drain capacitances saw different Miller gains. The remade comparator loads both inputs alike, and the balance bench reads 0.06 fF at tt, slow and fast.

@@ -83,3 +83,96 @@ Cases against the plan and the specification
      - medium
      - The comparator bench finds the comparator's own DC trip point on the same devices, ramps each input in turn, measures both output edges from that trip point, and prints the larger delay.
      - comparator bench (row comparator_delay) and its measurement tests with the rise or the fall slower and with offsets of both signs
+
+Findings on the first circuit and the revised plan
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Mismatch sample 30 of the period bench stayed in phase 1 with V2 at the supply, because the comparator's second stage could not pull down against its load when small units mismatched.
+     - high
+     - The second stage steers one tail current between two NMOS diodes whose mirrors fold into one output node, so a mismatch can only move the balance point. No fixed load sits on the high-gain node.
+     - row period_sigma on 30 samples, row comparator_offset on 30 samples, and the 200-sample run of the comparator bench (make comparator-mc), whose count of samples that failed to trip is in the design notes
+   * - R10
+     - The comparator's input offset had a sigma of about 20 mV, so a test-mode screen limit had no use.
+     - high
+     - The first stage has a symmetric load and units sized from the kit's coefficients. Three sizings were run, and only the one with 9.8 mV of offset sigma keeps the delay row with margin, so the offset row stays open with those three attempts in the design notes.
+     - row comparator_offset (offset sigma over 30 samples, at most 6 mV) and the 200-sample run
+   * - R11
+     - The comparator hung on the source pair's PBIAS and moved it by 0.65 mV between the phases, enough for the 10 to 16 counts by which both test-mode rows missed.
+     - high
+     - The comparator is biased from its own diode branch PBIASC, and PBIAS carries only the source mirror gates and the bias diode. The design notes name the two testmode runs that showed the cause (13.7 counts before, 0.57 after, at tt).
+     - rows testmode_counts at every corner and testmode_counts_mismatch on three samples
+   * - R12
+     - Test mode sees unequal parasitic capacitance on V1 and V2 at 1.05 counts per fF.
+     - high once drawn
+     - V1 and V2 are drawn as mirror images in cuatick_timing. The extracted wiring differs by 0.011 fF.
+     - row ramp_balance of the drawn core, and the testmode rows on the extracted core
+   * - R13
+     - The power bench took 13 of CI's minutes, because the 213 logic cells shared the timer's transient.
+     - medium
+     - The power bench is a command bench that runs the timer and the logic in reset as two transients and sums them. It takes 86 s at tt.
+     - row power_typ
+   * - R14
+     - The comparator bench ran on an ideal bias, ideal ramp sources and a stand-in resistor.
+     - medium
+     - The bench drives the comparator inside cuatick_timing with the real bias, resistor, sources, switches and capacitors, and loads COMP with the phase block's input.
+     - row comparator_delay in both configurations
+   * - R15
+     - With EN high as the supply rose, the reference started from leakage.
+     - medium
+     - A capacitor from VDD lifts the start-up node as the supply rises, so the injector fires without an EN edge.
+     - the startup bench with supply_ramp=1 at every corner (make modes)
+   * - R16
+     - The period barely sees a low bias at cycle 4.
+     - low
+     - The startup bench also prints i4_error_pct, the source current at cycle 4 against cycle 12, from the slope of V1.
+     - rows bias_startup and startup
+   * - R17
+     - The loop delay is more than the comparator's own delay.
+     - medium
+     - Taken up by the period model.
+     - row model_period, which is not built yet and is listed as pending
+   * - R18
+     - The crossings of the specification's ranges had not been run.
+     - medium
+     - Each block's shortest bench was run at the four crossings.
+     - doc/crossings.md (make crossings)
+   * - R19
+     - Ratios in the bias and the comparator came from unequal geometries.
+     - low
+     - Every ratio on NBIAS comes from the 0.5u/8u unit, every ratio on PBIAS from the 1u/16u unit of the sources, and the comparator's ratios from its own repeated units.
+     - rows bias_startup and drift_temp
+   * - R20
+     - The test-mode error budget overran its own allowance.
+     - high
+     - The budget was split again: 0.2 fF on V1 and V2, 0.3 mV on PBIASC, 0.05 fC of kickback and 0.7 ns of skew.
+     - rows testmode_counts and testmode_counts_mismatch on the extracted core
+   * - R21
+     - The wires between the blocks belonged to no layout.
+     - high
+     - One drawn core, cuatick_timing, places the four blocks and draws the wires between them. Nets that leave it keep floorplan estimates in cuatick_core.
+     - every row of the main configuration, which runs on the extracted core, and row ramp_balance
+   * - R22
+     - Rows on single blocks could not fail for a layout reason.
+     - medium
+     - The drawn core has its own configuration with comparator_delay and ramp_balance, and the layout fault aims at LVS.
+     - the layout fault quad_gate_via_missing
+   * - R23
+     - CI would overrun 30 minutes.
+     - medium
+     - The power split, transients that end after their last edge, capacitance-only extraction, and the two configurations run side by side.
+     - CI's time, which .ci/run prints
+   * - R24
+     - Offset, delay and current targets did not close together.
+     - medium
+     - Offset sigma at most 6 mV, delay at most 0.8% of the half period, and the comparator's bias branch inside its 160 nA.
+     - row comparator_offset and row comparator_delay at every corner

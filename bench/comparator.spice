@@ -9,9 +9,8 @@ cuatick comparator delay and offset inside the timing core
 vdd vdd 0 {vdd}
 vtiming vdd vdd_timing 0
 
-* en is high for the dc trip search and rises early in the transient
-ven en_drive 0 dc {vdd} pwl(0 0 100n 0 105n {vdd})
-ren en_drive en 1k
+* en stays high: the run starts from the settled operating point, found with the node set below
+ven en 0 {vdd}
 
 xbias vdd 0 en pbias pcas pbiasc cuatick_bias
 xresistor rt 0 cuatick_resistor
@@ -25,14 +24,16 @@ cw_pbiasc pbiasc 0 30f
 cw_comp comp 0 5f
 
 * switch drives, inverters of the phase block's size, their inputs through 1 kOhm with 5 ns edges
-* Phase A ramps V1 from 60 us, once the bias has settled, while V2 holds I*R. At 82.5 us
-* S1 and S4 open, 20 ns later S2, S3 and S5 close, and V2 ramps from 82.54 us while V1 holds.
-vn1 n1_drive 0 dc 0 pwl(0 0 82.5u 0 82.505u {vdd})
-vn2 n2_drive 0 dc {vdd} pwl(0 {vdd} 82.52u {vdd} 82.525u 0)
-vn3 n3_drive 0 dc {vdd} pwl(0 {vdd} 82.52u {vdd} 82.525u 0)
-vn4 n4_drive 0 dc 0 pwl(0 0 82.5u 0 82.505u {vdd})
-vn5 n5_drive 0 dc {vdd} pwl(0 0 60u 0 60.005u {vdd} 82.52u {vdd} 82.525u 0)
-vn6 n6_drive 0 dc 0 pwl(0 0 82.54u 0 82.545u {vdd})
+* Until 124 us the switches hold their dc state (S1 and S4 closed, C2 discharged) while V1 is
+* forced through its trip point. S5 then discharges C1 for 3 us, and phase A ramps V1 from 127 us
+* while V2 holds I*R. At 149.5 us S1 and S4 open, 20 ns later S2, S3 and S5 close, and V2 ramps
+* from 149.54 us while V1 holds.
+vn1 n1_drive 0 dc 0 pwl(0 0 149.5u 0 149.505u {vdd})
+vn2 n2_drive 0 dc {vdd} pwl(0 {vdd} 149.52u {vdd} 149.525u 0)
+vn3 n3_drive 0 dc {vdd} pwl(0 {vdd} 149.52u {vdd} 149.525u 0)
+vn4 n4_drive 0 dc 0 pwl(0 0 149.5u 0 149.505u {vdd})
+vn5 n5_drive 0 dc {vdd} pwl(0 {vdd} 124u {vdd} 124.005u 0 127u 0 127.005u {vdd} 149.52u {vdd} 149.525u 0)
+vn6 n6_drive 0 dc 0 pwl(0 0 149.54u 0 149.545u {vdd})
 rn1 n1_drive n1 1k
 rn2 n2_drive n2 1k
 rn3 n3_drive n3 1k
@@ -62,63 +63,70 @@ cw_s6 s6 0 10f
 xload_n load comp 0 0 sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xload_p load comp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dc trip search: V1 is held through 1 kOhm, which is opened before the transient
-vforce force 0 dc 0.2
-rforce force v1 1k
+* trip search: V1 is held through 1 kOhm, which a switch opens at 124 us. vforce is swept in
+* dc for the coarse trip; vramp then moves V1 slowly through it in the transient.
+vforce force1 0 dc 0.2
+vramp force force1 dc 0 pwl(0 0 2u 0 62u 6m 64u 6m 124u 0)
+vhold hold 0 dc 1 pwl(0 1 124u 1 124.005u 0)
+sforce force v1 hold 0 force_switch
+.model force_switch sw vt=0.5 vh=0 ron=1k roff=1e15
 
 * the reference has a zero-current state, which the dc search must not find
-.nodeset v(pbias)=0.7 v(pbiasc)=0.85 v(xbias.nbias)=0.2
+.nodeset v(pbias)={vdd-0.55} v(pbiasc)={vdd-0.40} v(xbias.nbias)=0.22
 
 .control
 set num_threads=1
-save v(vdd) v(force) v(comp) v(v1) v(v2) v(s1) v(s5) v(s6) v(pbiasc) i(vtiming)
+save v(vdd) v(force) v(hold) v(comp) v(v1) v(v2) v(pbias) v(s1) v(s5) v(s6) v(pbiasc) i(vtiming)
 
-* With the real bias loop, Newton stalls at the trip point and a failed point falls back to source
-* stepping or a transient op, which can lose the bias operating state. A 1 TOhm shunt on every node
-* (0.2 pA on the ramp) and a higher iteration limit let every point converge directly.
+* A 1 TOhm shunt on every node (0.2 pA on the ramp) and a higher iteration limit let the coarse
+* dc points converge directly, without falling back to source stepping.
 option rshunt=1e12 itl2=5000
 
 op
 let half_value = v(vdd) / 2
 set half = "$&half_value"
+let pbias_value = v(pbias)
+set pbias_op = "$&pbias_value"
 
-* dc trip, coarse then fine, swept both ways
+* Coarse dc trip. Near the trip the comparator's positive feedback folds its transfer curve,
+* and a dc point on the fold may fall back to source stepping and land off the bias state, so
+* the fine trip is not a dc sweep: vramp moves V1 through it at 0.1 mV/us, 6 mV up then down,
+* and the transient carries every node across the fold. At 0.1 mV/us a 200 ns decision
+* reads 20 uV late each way.
 dc vforce 0.05 0.45 1m
-let dif = v(v1) - v(v2)
 meas dc v_coarse find v(force) when v(comp)=$half rise=1
 let lo = v_coarse - 3m
-let hi = v_coarse + 3m
 set lo = "$&lo"
-set hi = "$&hi"
-dc vforce $lo $hi 5u
+alter vforce dc = $lo
+if transient lt 0.5
+  tran 20n 124u 0 0.2u
+else
+  tran 2n 173u 0 0.2u
+end
 let dif = v(v1) - v(v2)
-meas dc trip_up find dif when v(comp)=$half rise=1
+meas tran trip_up find dif when v(comp)=$half rise=1 to=124u
+meas tran trip_down find dif when v(comp)=$half fall=1 to=124u
+meas tran v2_max max v(v2) from=0 to=124u
+meas tran v2_min min v(v2) from=0 to=124u
+meas tran pbias_start find v(pbias) at=0
 set trip = "$&trip_up"
-let held = vecmax(v(v2)) - vecmin(v(v2))
-set held_up = "$&held"
-dc vforce $hi $lo -5u
-let dif = v(v1) - v(v2)
-meas dc trip_down find dif when v(comp)=$half fall=1
 set trip_back = "$&trip_down"
-let held = vecmax(v(v2)) - vecmin(v(v2))
 
-* a sweep point that lost the bias state moves the held threshold, and the run fails
-if held > 1m or $held_up > 1m
-  echo "comparator: a dc sweep point lost the bias operating point"
+* the transient must start from the bias state of the operating point and hold V2 there
+if abs(pbias_start - $pbias_op) > 1m or v2_max - v2_min > 1m
+  echo "comparator: the trip search lost the bias operating point"
   quit 1
 end
 
+let offset_mv = $trip * 1e3
 if transient lt 0.5
-  let offset_mv = $trip * 1e3
   print offset_mv
   quit
 end
 
 * rising decision in phase A, falling decision in phase B
-alter rforce resistance = 1e15
-tran 2n 106u
 let d = v(v1) - v(v2) - $trip
-meas tran t_start_a when v(s5)=$half fall=1
+meas tran t_start_a when v(s5)=$half fall=1 from=125u
 meas tran t_swap when v(s1)=$half fall=1
 meas tran t_start_b when v(s6)=$half fall=1
 let from_a = t_start_a + 1u
@@ -155,8 +163,7 @@ meas tran pb_ref_b find v(pbiasc) at=$&kb0
 meas tran pb_max_b max v(pbiasc) from=$&kb0 to=$&kb1
 meas tran pb_min_b min v(pbiasc) from=$&kb0 to=$&kb1
 
-let offset_mv = $trip * 1e3
-let hysteresis_uv = ($trip_back - $trip) * 1e6
+let hysteresis_uv = ($trip - $trip_back) * 1e6
 let delay_rise_ns = (t_out_a - t_in_a) * 1e9
 let delay_fall_ns = (t_out_b - t_in_b) * 1e9
 let t_ramp_us = t_ramp * 1e6

@@ -41,20 +41,26 @@ meas tran en_high max v(en)
 let en_half = en_high/2
 meas tran t_enable when v(en)=en_half rise=1
 
-* the run fails rather than print a figure when the current never starts or still moves at the end.
+* a current that never starts, or still moves at the end, has not settled within the run,
+* so the run's own length after enable is printed as a lower bound and fails the row
 let band = 0.01*i_end
+let settled = 1
 if i_end lt 10n
   echo "bias: no reference current"
-  quit 1
+  let settled = 0
 end
 if i_end_max - i_end_min gt band
   echo "bias: current still moving at the end"
-  quit 1
+  let settled = 0
 end
 
-let deviation = abs(current - i_end)
-meas tran t_settled when deviation=band cross=last
-let settle_us = (t_settled - t_enable)*1e6
+if settled > 0.5
+  let deviation = abs(current - i_end)
+  meas tran t_settled when deviation=band cross=last
+  let settle_us = (t_settled - t_enable)*1e6
+else
+  let settle_us = (200u - t_enable)*1e6
+end
 let i_final_na = i_end*1e9
 let ivdd_na = ivdd_end*1e9
 print settle_us

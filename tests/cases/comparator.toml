@@ -1,36 +1,39 @@
 bench = "comparator"
 tolerance = {delay_rise_ns = 0.01, delay_fall_ns = 0.01, delay_pct = "0.01%", t_ramp_us = 0.0001, offset_mv = 0.001, hysteresis_uv = 1, i_timing_na = 0.01, pbiasc_kick_mv = 0.001}
 
-# V1 ramps at 10 mV/us from the opening of S5 (60.0025 us) and holds 0.2 V from 82.52 us, while V2 holds
-# 0.2 V and ramps in turn from the opening of S6 (82.5425 us). In dc V1 follows the forcing source and COMP
-# trips sharply at V1 - V2 = offset; in the transient it switches a chosen delay after the ramp crosses that trip point.
-# A dc sweep sets time to its sweep value, so V1 and COMP take their transient waveforms from a source that rises at 0.5 us.
-# PBIASC sits at 0.85 V. A case can add a step at 70 us, before any window, a bump after the rising decision,
-# a dip after the swap (S1 opens at 82.5025 us) and a rise after the falling decision.
+# Until 124 us V1 follows the forcing path (vforce, swept in dc, plus vramp's slow 6 mV ramp up and down) and
+# COMP trips sharply at V1 - V2 = offset. Then V1 ramps at 10 mV/us from the opening of S5 (127.0025 us) and holds
+# from 149.52 us, while V2 holds 0.2 V and ramps in turn from the opening of S6 (149.5425 us), and COMP switches a
+# chosen delay after each ramp crosses the trip point. A dc sweep sets time to its sweep value, so the switch to the
+# ramps comes from a source whose dc value is 0. PBIASC sits at 0.85 V. A case can add a step at 70 us, before any
+# window, a bump after the rising decision, a dip after the swap (S1 opens at 149.5025 us) and a rise after the
+# falling decision.
 stimulus = """
 .param vdd=1.2
 .param step=0 bump=0 dip=0 late=0
-.param a_in={60.0025u + (0.2 + offset) / 1e4}
-.param b_in={82.5425u + (0.2 - offset) / 1e4}
+.param a_in={127.0025u + (0.2 + offset) / 1e4}
+.param b_in={149.5425u + (0.2 - offset) / 1e4}
 .param rise_at={a_in + delay_rise}
 .param fall_at={b_in + delay_fall}
 vdd vdd 0 {vdd}
 vtiming vdd vdd_timing 0
 iload vdd_timing 0 80n
-vs1 s1 0 dc {vdd} pwl(0 {vdd} 82.5u {vdd} 82.505u 0)
-vs5 s5 0 dc {vdd} pwl(0 {vdd} 60u {vdd} 60.005u 0 82.52u 0 82.525u {vdd})
-vs6 s6 0 dc {vdd} pwl(0 {vdd} 82.54u {vdd} 82.545u 0)
-vforce force 0 dc 0.2
-rforce force 0 1k
-vv1 v1_ramp 0 dc 0 pwl(0 0 60.0025u 0 82.5u 0.224975 82.52u 0.224975 82.525u 0.2)
-vv2 v2 0 dc 0.2 pwl(0 0.2 82.52u 0.2 82.525u 0 82.5425u 0 106u 0.234575)
+vpbias pbias 0 0.7
+vhold hold 0 dc 1 pwl(0 1 124u 1 124.005u 0)
+vs1 s1 0 dc {vdd} pwl(0 {vdd} 149.5u {vdd} 149.505u 0)
+vs5 s5 0 dc 0 pwl(0 0 124u 0 124.005u {vdd} 127u {vdd} 127.005u 0 149.52u 0 149.525u {vdd})
+vs6 s6 0 dc {vdd} pwl(0 {vdd} 149.54u {vdd} 149.545u 0)
+vforce force1 0 dc 0.2
+vramp force force1 dc 0 pwl(0 0 2u 0 62u 6m 64u 6m 124u 0)
+vv1 v1_ramp 0 dc 0 pwl(0 0 127.0025u 0 149.5u 0.224975 149.52u 0.224975 149.525u 0.2)
+vv2 v2 0 dc 0.2 pwl(0 0.2 149.52u 0.2 149.525u 0 149.5425u 0 173u 0.234575)
 vwave wave 0 pwl(0 0 {rise_at - 2.5n} 0 {rise_at + 2.5n} {vdd} {fall_at - 2.5n} {vdd} {fall_at + 2.5n} 0)
-vtransient transient_on 0 dc 0 pwl(0 0 0.5u 0 0.505u 1)
-bv1 v1 0 v = v(transient_on) > 0.5 ? v(v1_ramp) : v(force)
-bcomp comp 0 v = v(transient_on) > 0.5 ? v(wave) : v(vdd) / 2 * (1 + tanh((v(v1) - v(v2) - offset) / 100u))
+vlate ramps_on 0 dc 0 pwl(0 0 124u 0 124.005u 1)
+bv1 v1 0 v = v(ramps_on) > 0.5 ? v(v1_ramp) : v(force)
+bcomp comp 0 v = v(ramps_on) > 0.5 ? v(wave) : v(vdd) / 2 * (1 + tanh((v(v1) - v(v2) - offset) / 100u))
 vpbiasc pbiasc 0 dc 0.85 pwl(0 0.85 70u 0.85 70.1u {0.85 + step} 75u {0.85 + step} 75.1u 0.85
 + {a_in + 0.5u} 0.85 {a_in + 0.8u} {0.85 + bump} {a_in + 1.5u} 0.85
-+ 83u 0.85 83.5u {0.85 - dip} 84.5u 0.85
++ 150u 0.85 150.5u {0.85 - dip} 151.5u 0.85
 + {b_in + 0.5u} 0.85 {b_in + 1u} {0.85 + late} {b_in + 2u} 0.85)
 """
 

@@ -136,3 +136,11 @@ The first extraction gave V2 0.05 fF more than V1 in wiring, because the supply 
 ## Ramp-node balance set by the comparator's inputs
 
 With the first comparator the balance bench read 0.71 fF between V1 and V2 on the extracted core, against 0.2 fF, and 0.86 to 0.88 fF on the schematic. With the input-pair gates tied away from V1 and V2 the difference was 0.011 fF, so it came from the comparator: INP drove the high-gain first-stage output and INN the diode node, and their gate-drain capacitances saw different Miller gains. The remade comparator loads both inputs alike, and the balance bench reads 0.06 fF at tt, slow and fast.
+
+## Comparator trip search lost the bias state
+
+In the CI run on commit 8a9179e the comparator bench gave no value at slow and in mismatch sample 25 at tt, so neither comparator row was judged. The dc sweeps that found the trip point crossed the fold that the cross-coupled loads put in the transfer curve. A point on the fold failed to converge directly, ngspice fell back to source stepping, and at ss, 1.08 V and 0 C one point at 161.4 mV came back with V2 at 89 mV instead of 163 mV, which moved the measured trip to 31.6 mV (scratch copy of the slow run with the sweep written out). The bench now takes only a coarse trip from a 1 mV dc sweep and finds the fine trip in a transient that moves V1 through it at 0.1 mV/us, up and then down, starting from the operating point that the node set gives. The transient carries every node across the fold, and the run fails if PBIAS at its start differs from the operating point or V2 moves by more than 1 mV. A 200 ns decision reads 20 uV late each way, so the printed hysteresis is about 40 uV high. The delay transient now starts from the same settled point instead of from EN, which cut the bench from minutes to about 15 s a corner.
+
+## Start-up fault voided its run
+
+The fault startup_injector_grounded was not caught in the same CI run. With the injector off, the reference still started at tt and fast (settling in 42 us and 25 us, bias bench on a fault copy, schematic), and at slow it never started within the 200 us run. The bench then quit without a figure, and a run without a figure is an error, not a failing row. A reference that never settles now prints the run's length after EN (195 us) as its settling time, which fails the 60 us row at slow.

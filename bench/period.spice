@@ -17,21 +17,17 @@ xcore vdd 0 en test pht clk trip cuatick_core
 cclk clk 0 20f
 
 .save v(clk) i(vdd)
-.tran 20n 340u 0 100n
+.tran 20n 240u 0 100n
 
-* periods 5 to 8, the phase-1 half is CLK high
+* periods 4 and 5, the phase-1 half is CLK high
+.meas tran rise4 when v(clk)={vdd/2} rise=4
 .meas tran rise5 when v(clk)={vdd/2} rise=5
 .meas tran rise6 when v(clk)={vdd/2} rise=6
-.meas tran rise7 when v(clk)={vdd/2} rise=7
-.meas tran rise8 when v(clk)={vdd/2} rise=8
-.meas tran rise9 when v(clk)={vdd/2} rise=9
+.meas tran fall4 when v(clk)={vdd/2} fall=4
 .meas tran fall5 when v(clk)={vdd/2} fall=5
-.meas tran fall6 when v(clk)={vdd/2} fall=6
-.meas tran fall7 when v(clk)={vdd/2} fall=7
-.meas tran fall8 when v(clk)={vdd/2} fall=8
-.meas tran period_us param='(rise9-rise5)/4*1e6'
+.meas tran period_us param='(rise6-rise4)/2*1e6'
 .meas tran freq_khz param='1e3/period_us'
-.meas tran t1_us param='(fall5+fall6+fall7+fall8-rise5-rise6-rise7-rise8)/4*1e6'
+.meas tran t1_us param='(fall4+fall5-rise4-rise5)/2*1e6'
 .meas tran t0_us param='period_us-t1_us'
 .meas tran duty_pct param='100*t1_us/period_us'
 

@@ -24,11 +24,11 @@ while k lt 3
   let volts = supplies[k]
   alterparam vdd = $&volts
   reset
-  tran 20n 340u 0 100n
+  tran 20n 240u 0 100n
   let half = v(vdd)[0] / 2
-  meas tran rise5 when v(clk)=$&half rise=5
-  meas tran rise9 when v(clk)=$&half rise=9
-  let periods[k] = (rise9 - rise5) / 4
+  meas tran rise4 when v(clk)=$&half rise=4
+  meas tran rise6 when v(clk)=$&half rise=6
+  let periods[k] = (rise6 - rise4) / 2
   let period_us = periods[k] * 1e6
   echo "period_us = $&period_us"
   let k = k + 1

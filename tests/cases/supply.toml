@@ -32,4 +32,4 @@ about = "CLK never rises at 1.32 V"
 stimulus = ".param f108=1.003 f120=1 f132=0"
 fails = true
 figures = ["span_pct"]
-shows = "rise5.*failed"
+shows = "rise4.*failed"

@@ -38,12 +38,12 @@ about = "CLK never rises at 70 C"
 stimulus = ".param f0=1.001 f50=0.99 f70=0"
 fails = true
 figures = ["drift_pct"]
-shows = "rise5.*failed"
+shows = "rise4.*failed"
 
 [[case]]
 name = "short_hot"
-about = "at 70 C the ninth rising edge of CLK comes at 412 us, after the end of the run"
+about = "at 70 C the sixth rising edge of CLK comes at 262.5 us, after the end of the run"
 stimulus = ".param f0=1.001 f50=0.99 f70=0.6"
 fails = true
 figures = ["drift_pct"]
-shows = "rise9.*failed"
+shows = "rise6.*failed"

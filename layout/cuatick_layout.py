@@ -344,38 +344,39 @@ def draw_comparator():
         "xm2a": ("pmos", 1, 1, 0.69, 1.4, True, False),
         "xm2b": ("pmos", 1, 1, -0.69, -1.4, False, True),
         "xm1b": ("pmos", 1, 1, 0.69, -1.4, True, True),
-        "xda1": ("nmos", 0.5, 0.5, 5.2, 1.4, False, False),
-        "xda2": ("nmos", 0.5, 0.5, 6.08, 1.4, False, False),
-        "xxa": ("nmos", 0.5, 0.5, 6.96, 1.4, False, False),
-        "xdb1": ("nmos", 0.5, 0.5, 5.2, -1.4, False, True),
-        "xdb2": ("nmos", 0.5, 0.5, 6.08, -1.4, False, True),
-        "xxb": ("nmos", 0.5, 0.5, 6.96, -1.4, False, True),
+        "xxa": ("nmos", 0.5, 0.5, 5.2, 1.4, False, False),
+        "xda1": ("nmos", 0.5, 0.5, 6.08, 1.4, False, False),
+        "xda2": ("nmos", 0.5, 0.5, 6.96, 1.4, False, False),
+        "xxb": ("nmos", 0.5, 0.5, 5.2, -1.4, False, True),
+        "xdb1": ("nmos", 0.5, 0.5, 6.08, -1.4, False, True),
+        "xdb2": ("nmos", 0.5, 0.5, 6.96, -1.4, False, True),
         "xm5": ("pmos", 0.5, 0.5, 8.9, 1.4, False, False),
         "xm6": ("pmos", 0.5, 0.5, 8.9, -1.4, False, True),
-        "dummy_top": ("pmos", 1, 8, 17.54, 5.6, False, False),
-        "xtail1a": ("pmos", 1, 8, 17.54, 4.0, False, False),
-        "xtail2a": ("pmos", 1, 8, 17.54, 2.4, False, False),
-        "xtail1b": ("pmos", 1, 8, 17.54, 0.8, False, False),
-        "xtail2b": ("pmos", 1, 8, 17.54, -0.8, False, False),
-        "xtail1c": ("pmos", 1, 8, 17.54, -2.4, False, False),
-        "xtail2c": ("pmos", 1, 8, 17.54, -4.0, False, False),
-        "dummy_bottom": ("pmos", 1, 8, 17.54, -5.6, False, False),
-        "xm7": ("nmos", 0.3, 0.5, 25.0, 6.4, False, False),
-        "xm9": ("nmos", 0.3, 0.5, 25.88, 6.4, False, False),
-        "xm8": ("nmos", 0.3, 0.5, 27.5, 6.4, False, False),
-        "xm10a": ("nmos", 0.3, 0.5, 28.38, 6.4, False, False),
-        "xm10b": ("nmos", 0.3, 0.5, 29.26, 6.4, False, False),
-        "xinv_n": ("nmos", 0.15, 0.13, 31.4, 6.4, False, False),
-        "xleg_n": ("nmos", 0.15, 5, 34.97, 6.4, False, False),
-        "xbuf_n": ("nmos", 0.15, 0.3, 38.62, 6.4, False, False),
-        "xm11": ("pmos", 0.15, 0.5, 25.0, -6.4, False, False),
-        "xoff_pull": ("pmos", 0.15, 1, 26.87, -6.4, False, False),
-        "xm12a": ("pmos", 0.15, 0.5, 28.72, -6.4, False, False),
-        "xm12b": ("pmos", 0.15, 0.5, 30.32, -6.4, False, False),
-        "xoff": ("pmos", 0.15, 0.13, 31.735, -6.4, False, False),
-        "xinv_p": ("pmos", 0.15, 0.13, 32.935, -6.4, False, False),
-        "xleg_p": ("pmos", 0.15, 10, 39.07, -6.4, False, False),
-        "xbuf_p": ("pmos", 0.3, 0.3, 45.29, -6.4, False, False),
+        "dummy_top": ("pmos", 1, 8, 17.54, 6.4, False, False),
+        "xtail2a": ("pmos", 1, 8, 17.54, 4.8, False, False),
+        "xtail1a": ("pmos", 1, 8, 17.54, 3.2, False, False),
+        "xtail2b": ("pmos", 1, 8, 17.54, 1.6, False, False),
+        "xtail1b": ("pmos", 1, 8, 17.54, 0.0, False, False),
+        "xtail2c": ("pmos", 1, 8, 17.54, -1.6, False, False),
+        "xtail1c": ("pmos", 1, 8, 17.54, -3.2, False, False),
+        "xtail2d": ("pmos", 1, 8, 17.54, -4.8, False, False),
+        "dummy_bottom": ("pmos", 1, 8, 17.54, -6.4, False, False),
+        "xm7": ("nmos", 0.3, 0.5, 25.0, 7.0, False, False),
+        "xm9": ("nmos", 0.3, 0.5, 25.88, 7.0, False, False),
+        "xm8": ("nmos", 0.3, 0.5, 27.5, 7.0, False, False),
+        "xm10a": ("nmos", 0.3, 0.5, 28.38, 7.0, False, False),
+        "xm10b": ("nmos", 0.3, 0.5, 29.26, 7.0, False, False),
+        "xinv_n": ("nmos", 0.15, 0.13, 30.585, 7.0, False, False),
+        "xbuf_n": ("nmos", 0.15, 0.3, 32.52, 7.0, False, False),
+        "xleg_n": ("nmos", 0.15, 5, 36.97, 7.0, False, False),
+        "xoff_pull": ("pmos", 0.15, 1, 25.6, 4.4, False, False),
+        "xm11": ("pmos", 0.15, 0.5, 26.79, 4.4, False, False),
+        "xm12a": ("pmos", 0.15, 0.5, 28.35, 4.4, False, False),
+        "xm12b": ("pmos", 0.15, 0.5, 29.29, 4.4, False, False),
+        "xinv_p": ("pmos", 0.15, 0.13, 30.585, 4.4, False, False),
+        "xoff": ("pmos", 0.15, 0.13, 31.155, 4.4, False, False),
+        "xbuf_p": ("pmos", 0.3, 0.3, 32.52, 4.4, False, False),
+        "xleg_p": ("pmos", 0.15, 10, 39.47, 4.4, False, False),
     }
     m = {name: Mos(block, *spec[:5], flip_x=spec[5], flip_y=spec[6]) for name, spec in devices.items()}
 
@@ -401,7 +402,7 @@ def draw_comparator():
             block.stack(x, y, bottom, top)
         block.wire(top, [(right, gap), (right, 0), (left, 0), (left, -gap)])
 
-    vdd_rail, vss_rail = -7.0, 7.8
+    vdd_rail, vss_rail = -7.6, 8.4
 
     # input quad: shared tail strip in the middle, gate contacts towards the axis
     pads = {name: m[name].pad(-1 if m[name].active.center().y > 0 else 1) for name in ("xm1a", "xm2a", "xm2b", "xm1b")}
@@ -417,28 +418,30 @@ def draw_comparator():
     block.box("psd", -1.71, -2.2, 1.71, 2.2)
 
     # a and b swap sides between the quad and the loads, a on the left above the axis
+    # The outer drains come round the quad on metal3 straight into the crossing, and the inner
+    # ones reach it on metal2, so a and b never run side by side on one layer.
     left, right = 3.5, 4.2
-    cross(left, right, 0.5, "m2", "m3")
+    loop = 2.3
+    cross(left, right, 0.8, "m2", "m3")
     for side in (1, -1):
-        block.wire("m2", [(left, 0.5 * side), (left, 2.6 * side)])
-        block.wire("m2", [(right, 0.5 * side), (right, 2.05 * side)])
+        block.wire("m2", [(right, 0.8 * side), (right, 2.05 * side)])
         outer = at("xm1a" if side > 0 else "xm2b", "a")
         inner = at("xm2a" if side > 0 else "xm1b", "a")
-        block.wire("m1", [outer, (outer[0], 2.6 * side), (left, 2.6 * side)])
-        block.via("via1", left, 2.6 * side)
-        block.wire("m1", [inner, (right, inner[1])])
-        block.via("via1", right, inner[1])
+        block.stack(*outer, "m1", "m3")
+        block.wire("m3", [outer, (outer[0], loop * side), (left, loop * side), (left, 0.8 * side)])
+        block.stack(left, 0.8 * side, "m1", "m3")
+        block.via("via1", *inner)
+        block.wire("m2", [inner, (right, inner[1])])
 
-    # first-stage loads: two diodes and the cross-coupled unit on each side, one diffusion
+    # first-stage loads: the cross-coupled unit next to the crossing, then the two diodes, one diffusion
     for side, (diode1, diode2, cross_unit, pair) in ((1, ("xda1", "xda2", "xxa", "xm5")), (-1, ("xdb1", "xdb2", "xxb", "xm6"))):
         gates = [m[name].pad(side) for name in (diode1, diode2, cross_unit)]
-        drains = (at(diode1, "b")[0], at(cross_unit, "b")[0])
+        drains = (at(cross_unit, "a")[0], at(diode1, "b")[0])
         sources = (at(diode1, "a")[0], at(diode2, "b")[0])
         block.wire("m1", [gates[0], gates[1]])
-        block.wire("m1", [(drains[0], 1.4 * side), (drains[0], gates[0][1])], 0.16)
+        block.wire("m1", [(drains[1], 1.4 * side), (drains[1], gates[0][1])], 0.16)
         pad = m[pair].pad(-side)
-        block.via("via1", left, pad[1])
-        block.wire("m1", [(left, pad[1]), pad])
+        block.wire("m1", [(left, 0.8 * side), (left, pad[1]), pad])
         for x in drains:
             block.wire("m1", [(x, 1.4 * side), (x, pad[1])], 0.16)
         block.via("via1", *gates[2])
@@ -454,124 +457,173 @@ def draw_comparator():
 
     # second-stage pair in its own well, sources joined across the axis
     steer_x = at("xm5", "b")[0]
-    block.wire("m1", [(steer_x, 1.4), (steer_x, -1.4)], 0.2)
+    block.wire("m1", [(steer_x, 1.6), (steer_x, -1.6)], 0.2)
     ntap(block, 10.3, 0, 1, 1)
+    block.wire("m1", [(steer_x, 0), (10.3, 0)], 0.2)
     block.box("nwell", 7.99, -1.96, 11.04, 1.96)
 
-    # tail column: drains to the tail and steer spines on the left, sources to VDD on the right
+    # Tail column, common centroid between dummies: steer units at 1, 3, 5 and 7, tail units at 2, 4
+    # and 6. Drains reach the tail and steer spines on the left, sources VDD on the right.
     tail_spine, steer_spine = 12.2, 12.8
-    block.wire("m1", [(steer_x, 0), (steer_spine, 0)], 0.2)
-    block.via("via1", steer_spine, 0)
     block.via("via1", 4.9, 0)
     block.wire("m2", [(4.9, 0), (tail_spine, 0)])
-    for name, spine in (("xtail1a", tail_spine), ("xtail2a", steer_spine), ("xtail1b", tail_spine),
-                        ("xtail2b", steer_spine), ("xtail1c", tail_spine), ("xtail2c", steer_spine)):
+    for name in ("xtail1a", "xtail1b", "xtail1c"):
         x, y = at(name, "a")
-        block.wire("m1", [(x, y), (spine, y)], 0.2)
-        block.via("via1", spine, y)
-    block.wire("m2", [(tail_spine, -2.4), (tail_spine, 4.0)])
-    block.wire("m2", [(steer_spine, -4.0), (steer_spine, 2.4)])
+        block.wire("m1", [(x, y), (tail_spine, y)], 0.2)
+        block.via("via1", tail_spine, y)
+    for name in ("xtail2a", "xtail2b", "xtail2c", "xtail2d"):
+        x, y = at(name, "a")
+        start = steer_x if abs(y) < 2 else steer_spine
+        block.wire("m1", [(x, y), (start, y)], 0.2)
+        block.via("via1", steer_spine, y)
+    block.wire("m2", [(tail_spine, -3.2), (tail_spine, 3.2)])
+    block.wire("m2", [(steer_spine, -4.8), (steer_spine, 4.8)])
     x = m["xtail1a"].gate.center().x
-    block.box("poly", x - 0.5, m["xtail2c"].gate.bottom, x + 0.5, m["xtail1a"].gate.top)
-    block.box("cont", x - 0.08, -0.08, x + 0.08, 0.08)
-    block.box("m1", x - 0.15, -0.16, x + 0.15, 0.16)
-    pbiasc = (x, 0)
+    block.box("poly", x - 0.5, m["xtail2d"].gate.bottom, x + 0.5, m["xtail2a"].gate.top)
+    block.box("cont", x - 0.08, 0.72, x + 0.08, 0.88)
+    block.box("m1", x - 0.15, 0.64, x + 0.15, 0.96)
+    pbiasc = (x, 0.8)
 
     # column supply: dummies whole, both ends and the tie
     vdd_x = at("xtail1a", "b")[0]
+    supply_end = 7.6
     for name, side in (("dummy_top", 1), ("dummy_bottom", -1)):
         x, y = m[name].pad(side)
-        block.wire("m1", [(x, y), (x, 7.0 * side)], 0.3)
+        block.wire("m1", [(x, y), (x, supply_end * side)], 0.3)
         for end in ("a", "b"):
             strip = at(name, end)
-            block.wire("m1", [strip, (strip[0], 7.0 * side)], 0.16)
-    block.wire("m1", [(at("xtail1a", "a")[0], 7.0), (vdd_x, 7.0)], 0.3)
-    block.wire("m1", [(vdd_x, -7.0), (vdd_x, 7.0)], 0.3)
+            block.wire("m1", [strip, (strip[0], supply_end * side)], 0.16)
+    block.wire("m1", [(at("xtail1a", "a")[0], supply_end), (vdd_x, supply_end)], 0.3)
+    block.wire("m1", [(vdd_x, -supply_end), (vdd_x, supply_end)], 0.3)
     ntap(block, 22.7, 0, 1, 1)
     block.wire("m1", [(vdd_x, 0), (22.7, 0)], 0.3)
-    block.box("psd", 13.02, -6.4, 22.06, 6.4)
+    block.box("psd", 13.02, -7.2, 22.06, 7.2)
+    block.box("nwell", 12.89, -7.25, 23.44, 7.25)
 
     # rails; the ground rails reach the top cell at their right ends
-    east = 47.6
-    block.wire("m1", [(-2.2, vdd_rail), (east - 0.4, vdd_rail)], 0.4)
+    east = 47.0
+    block.wire("m1", [(-2.2, vdd_rail), (vdd_x, vdd_rail)], 0.4)
     for side in (1, -1):
         block.wire("m1", [(7.0, vss_rail * side), (east, vss_rail * side)], 0.4)
 
-    # NMOS row of the second stage and output, gates contacted below
-    row = 6.4
-    gate = {name: m[name].pad(-1, reach=0.6) for name in ("xm7", "xm9", "xm8", "xm10a", "xm10b", "xinv_n", "xleg_n", "xbuf_n")}
-    for x in (at("xm7", "b")[0], at("xm8", "b")[0], at("xm10b", "b")[0], at("xleg_n", "b")[0], at("xbuf_n", "a")[0]):
+    # Output stage in two close rows, NMOS under the ground rail and PMOS 2.6 um below, so every net
+    # between them is a short vertical. stage2 drops from the xm10 pair to the xm12 pair and meets
+    # the inverter's gate, one poly line across the gap. drive and COMP turn away from the gate line
+    # before them by about a micron, because their coupling to it is multiplied by the stage gain.
+    row, prow, vdd_row = 7.0, 4.4, 3.1
+    middle = 5.7
+
+    # ground and supply ends
+    for x in (at("xm7", "b")[0], at("xm8", "b")[0], at("xm10b", "b")[0], at("xbuf_n", "a")[0], at("xleg_n", "b")[0]):
         block.wire("m1", [(x, row), (x, vss_rail)], 0.16)
+    for x in (at("xoff_pull", "a")[0], at("xm11", "b")[0], at("xm12a", "a")[0], at("xm12b", "b")[0],
+              at("xoff", "b")[0], at("xbuf_p", "a")[0], at("xleg_p", "b")[0]):
+        block.wire("m1", [(x, prow), (x, vdd_row)], 0.16)
+    block.wire("m1", [(vdd_x, vdd_row), (46.2, vdd_row)], 0.4)
     ptap(block, 23.6, vss_rail, 1, 1)
-    ptap(block, 40.4, vss_rail, 1, 1)
-    bridge("xinv_n", "xleg_n", row)
+    ptap(block, 42.5, vss_rail, 1, 1)
+    ntap(block, 36.0, vdd_row, 1, 1)
+    ntap(block, 46.2, vdd_row, 1, 1)
+    block.box("nwell", 24.1, 1.7, 46.95, 5.2)
+    block.box("psd", 24.5, prow - 0.375, 45.0, prow + 0.375)
 
-    # PMOS row below, gates contacted above
-    prow = -6.4
-    pgate = {name: m[name].pad(1, reach=0.6) for name in ("xm11", "xoff_pull", "xm12a", "xm12b", "xoff", "xinv_p", "xleg_p", "xbuf_p")}
-    for x in (at("xm11", "a")[0], at("xoff_pull", "b")[0], at("xm12a", "a")[0], at("xm12b", "b")[0],
-              at("xoff", "a")[0], at("xleg_p", "b")[0], at("xbuf_p", "a")[0]):
-        block.wire("m1", [(x, prow), (x, vdd_rail)], 0.16)
-    ntap(block, 46.9, prow, 1, 1)
-    block.box("nwell", 12.89, -6.41, 23.44, 6.41)
-    block.box("nwell", 22.0, -7.3, 47.64, -5.5)
-    block.box("psd", 24.2, -6.775, 45.96, -6.025)
+    def joined_gates(names, side, contact_x):
+        """Gates of one row joined by a poly bar beyond the active area, with one contact on the bar."""
+        edge = m[names[0]].active.bottom if side < 0 else m[names[0]].active.top
+        y = edge + 0.4 * side
+        for name in names:
+            gate = m[name].gate
+            block.box("poly", gate.left, edge, gate.right, y)
+        block.box("poly", min(m[names[0]].gate.left, contact_x - 0.15), y - 0.15, m[names[-1]].gate.right, y + 0.15)
+        block.box("cont", contact_x - 0.08, y - 0.08, contact_x + 0.08, y + 0.08)
+        block.box("m1", contact_x - 0.15, y - 0.16, contact_x + 0.15, y + 0.16)
+        return contact_x, y
 
-    # up and down from the pair over the column; the diodes' gates and drains joined in the row
-    for side, pair, lane, first, last in ((1, "xm5", 4.6, "xm7", "xm9"), (-1, "xm6", -4.6, "xm8", "xm10b")):
-        x, y = at(pair, "a")
-        block.wire("m1", [(x, y), (x, 2.4 * side)], 0.2)
-        block.via("via1", x, 2.4 * side)
-        drain = at(first, "a")
-        block.wire("m1", [drain, (drain[0], gate[first][1])], 0.2)
-        block.wire("m1", [(drain[0], gate[first][1]), gate[last]], 0.32)
-        block.wire("m2", [(x, 2.4 * side), (x, lane), (gate[first][0] if side < 0 else drain[0], lane)])
-    # up enters its row on metal2, down on metal3 because it crosses every lane
-    block.via("via1", at("xm7", "a")[0], gate["xm7"][1])
-    block.wire("m2", [(at("xm7", "a")[0], 4.6), (at("xm7", "a")[0], gate["xm7"][1])])
-    block.via("via2", gate["xm8"][0], -4.6)
-    block.wire("m3", [(gate["xm8"][0], -4.6), gate["xm8"]])
-    block.stack(*gate["xm8"], "m1", "m3")
+    # Up and down come in from the pair on metal4, the layer that loads them least. Their lanes
+    # over the column stay 8 um apart, because closer ones couple the two mirror nodes.
+    # up: diode xm7 and the gate of xm9
+    up_gate = {name: m[name].pad(-1) for name in ("xm7", "xm9")}
+    up_drain = at("xm7", "a")
+    block.wire("m1", [up_drain, (up_drain[0], up_gate["xm7"][1]), up_gate["xm9"]], 0.32)
+    x, y = at("xm5", "a")
+    block.wire("m1", [(x, y), (x, 2.4)], 0.2)
+    block.stack(x, 2.4, "m1", "m4")
+    block.wire("m4", [(x, 2.4), (x, 5.6), (up_drain[0], 5.6), (up_drain[0], up_gate["xm7"][1])])
+    block.stack(up_drain[0], up_gate["xm7"][1], "m1", "m4")
 
-    # pull, stage2 and the output nodes on metal2 lanes between the rows
-    lane = {"drive": 3.8, "pull": 3.0, "stage2": 2.2, "en": 1.4, "comp": 0.6}
-    pull_pad = pgate["xm11"]
-    block.wire("m1", [pull_pad, (at("xm11", "b")[0], pull_pad[1]), at("xm11", "b")])
-    bridge("xm11", "xoff_pull", prow)
-    block.wire("m1", [pgate["xm12a"], pgate["xm12b"]])
-    bridge("xm12a", "xm12b", prow)
-    drive_low = (bridge("xoff", "xinv_p", prow), prow)
-    bridge("xinv_p", "xleg_p", prow)
-    drive_high = (at("xinv_n", "a")[0] - 0.5, row)
-    block.wire("m1", [at("xinv_n", "a"), drive_high], 0.2)
-    comp_high = (at("xbuf_n", "b")[0] + 0.6, row)
-    block.wire("m1", [at("xbuf_n", "b"), comp_high], 0.2)
-    comp_low = (at("xbuf_p", "b")[0] + 0.3, prow)
-    block.wire("m1", [at("xbuf_p", "b"), comp_low], 0.3)
-    # stage2's PMOS drains climb under its NMOS drain, so both risers end on one via
-    stage2_low = (at("xm10a", "b")[0], prow)
-    block.wire("m1", [at("xm12a", "b"), stage2_low], 0.3)
-    nets = {
-        "pull": [at("xm9", "b"), pull_pad, pgate["xm12b"]],
-        "stage2": [at("xm10a", "b"), gate["xinv_n"], stage2_low, pgate["xinv_p"]],
-        "drive": [drive_high, gate["xbuf_n"], drive_low, pgate["xbuf_p"]],
-        "en": [gate["xleg_n"], pgate["xoff_pull"], pgate["xoff"]],
-        "comp": [comp_high, comp_low],
-    }
-    for net, points in nets.items():
-        for point in points:
-            riser(point, lane[net])
-        xs = [x for x, _ in points]
-        block.wire("m2", [(min(xs), lane[net]), (max(xs), lane[net])])
+    # down: diode xm8 and the xm10 pair on one poly bar
+    down_gate = joined_gates(["xm8", "xm10a", "xm10b"], -1, m["xm8"].gate.center().x)
+    down_drain = at("xm8", "a")
+    block.wire("m1", [down_drain, (down_drain[0], down_gate[1]), down_gate], 0.2)
+    x, y = at("xm6", "a")
+    block.wire("m1", [(x, y), (x, -2.4)], 0.2)
+    block.stack(x, -2.4, "m1", "m4")
+    block.wire("m4", [(x, -2.4), (down_gate[0], -2.4), down_gate])
+    block.stack(*down_gate, "m1", "m4")
 
-    # the long PMOS leg's gate to the ground rail below
-    riser(pgate["xleg_p"], -vss_rail)
-    block.via("via1", pgate["xleg_p"][0], -vss_rail)
+    # pull: xm9 straight down to the shared drain of xoff_pull and xm11, then the xm12 bar
+    pull = at("xm9", "b")
+    block.wire("m1", [pull, (pull[0], prow)], 0.2)
+    pull_gate = joined_gates(["xm12a", "xm12b"], 1, at("xm12a", "a")[0])
+    block.wire("m1", [(pull[0], pull_gate[1]), m["xm11"].pad(1), pull_gate], 0.2)
+
+    # stage2 and the inverter gate line
+    stage2 = at("xm10a", "b")
+    inverter_x = m["xinv_n"].gate.center().x
+    block.wire("m1", [stage2, (stage2[0], prow)], 0.2)
+    block.box("poly", m["xinv_n"].gate.left, m["xinv_p"].active.top, m["xinv_n"].gate.right, m["xinv_n"].active.bottom)
+    block.box("poly", inverter_x - 0.15, middle - 0.15, inverter_x + 0.15, middle + 0.15)
+    block.box("cont", inverter_x - 0.08, middle - 0.08, inverter_x + 0.08, middle + 0.08)
+    block.box("m1", inverter_x - 0.15, middle - 0.16, inverter_x + 0.15, middle + 0.16)
+    block.wire("m1", [(stage2[0], middle), (inverter_x, middle)], 0.2)
+
+    # drive: both inverter drains to the buffer gate line, the PMOS drain shared with xoff
+    drive_x = 31.7
+    buffer_x = m["xbuf_n"].gate.center().x
+    block.wire("m1", [at("xinv_n", "b"), (drive_x, row)], 0.2)
+    block.via("via1", drive_x, row)
+    block.via("via1", *at("xinv_p", "b"))
+    block.wire("m2", [(drive_x, row), (drive_x, prow), at("xinv_p", "b")])
+    block.via("via1", drive_x, middle)
+    block.box("poly", m["xbuf_n"].gate.left, m["xbuf_p"].active.top, m["xbuf_n"].gate.right, m["xbuf_n"].active.bottom)
+    block.box("poly", buffer_x - 0.15, middle - 0.15, buffer_x + 0.15, middle + 0.15)
+    block.box("cont", buffer_x - 0.08, middle - 0.08, buffer_x + 0.08, middle + 0.08)
+    block.box("m1", buffer_x - 0.15, middle - 0.16, buffer_x + 0.15, middle + 0.16)
+    block.wire("m1", [(drive_x, middle), (buffer_x, middle)], 0.2)
+
+    # COMP
+    comp_x = 33.6
+    block.wire("m1", [at("xbuf_n", "b"), (comp_x, row), (comp_x, prow), at("xbuf_p", "b")], 0.2)
+    comp = (comp_x, middle)
+
+    # long legs on metal2, leg_n above the NMOS row and leg_p below the PMOS row
+    for device, leg, y in (("xinv_n", "xleg_n", row + 0.6), ("xinv_p", "xleg_p", prow - 0.7)):
+        for point in (at(device, "a"), at(leg, "a")):
+            block.wire("m1", [point, (point[0], y)], 0.16)
+            block.via("via1", point[0], y)
+        block.wire("m2", [(at(device, "a")[0], y), (at(leg, "a")[0], y)])
+
+    # EN: xoff above its row, xoff_pull below, xleg_n in the gap
+    en_lane = 1.5
+    off_gate = m["xoff"].pad(1, reach=0.6)
+    off_pull_gate = m["xoff_pull"].pad(-1)
+    leg_gate = m["xleg_n"].pad(-1)
+    block.via("via1", *off_pull_gate)
+    block.wire("m2", [off_pull_gate, (off_pull_gate[0], en_lane), (leg_gate[0], en_lane), leg_gate])
+    block.via("via1", *leg_gate)
+    block.stack(*off_gate, "m1", "m3")
+    block.wire("m3", [off_gate, (leg_gate[0], off_gate[1])])
+    block.via("via2", leg_gate[0], off_gate[1])
+
+    # the long PMOS leg's gate to the ground rail
+    leg_p_gate = m["xleg_p"].pad(1, x=41.0)
+    block.wire("m1", [leg_p_gate, (leg_p_gate[0], vss_rail)], 0.2)
 
     return block, {
         "V1_pad": pads["xm1a"], "V2_pad": pads["xm2b"], "PBIASC": pbiasc, "VDD": (-2.2, vdd_rail), "VSS": (east, vss_rail),
-        "EN": gate["xleg_n"], "COMP": comp_high,
+        "EN": leg_gate, "COMP": comp,
     }
+
 
 
 # top cell

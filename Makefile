@@ -31,8 +31,8 @@ sim: logic
 OUTSIDE := bench/outside_ci.toml
 
 modes: logic layout
-	$(SIGNOFF) sim $(OUTSIDE) startup --corner tt,slow,fast --at supply_ramp=1 --out build/signoff/modes_supply
-	$(SIGNOFF) sim $(OUTSIDE) en_drop test_phase_a test_phase_b test_idle --corner tt --out build/signoff/modes
+	$(SIGNOFF) sim $(OUTSIDE) startup --corner tt,slow,fast --at supply_ramp=1 --samples 0 --out build/signoff/modes_supply
+	$(SIGNOFF) sim $(OUTSIDE) en_drop test_phase_a test_phase_b test_idle --corner tt --samples 0 --out build/signoff/modes
 
 # the comparator's offset over 200 mismatch samples of the extracted core
 comparator-mc: layout

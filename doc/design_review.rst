@@ -176,3 +176,31 @@ Findings on the first circuit and the revised plan
      - medium
      - Three sizings were run (design notes). The kept one meets the delay row on the extracted core at every corner (0.888%, 0.996% and 0.792% at tt, slow and fast, comparator bench, above the 0.8% target at tt and slow) with a fourth second-stage tail unit, and its offset sigma misses 6 mV, so row comparator_offset stays in signoff/pending with its figure.
      - row comparator_offset and row comparator_delay at every corner
+
+Mode changes
+------------
+
+Each mode change of the plan was run once on the whole timer, with the timing core drawn and extracted and the bias, resistor and phase block as schematics, by ``make modes`` at commit 6093715. The decks are in bench/modes and the supply ramp is a parameter of the startup bench. Each case must leave the timer running normally, or in the stated test-mode state, within four cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Result
+     - Run
+   * - The supply rises from 0 V with EN already high
+     - The start-up node peaks at 0.49 V, 0.64 V and 0.25 V (tt, slow, fast), and the fourth period is within 8.3e-5% of the twelfth at every corner. The source current at cycle 4 is within 0.002% of its value at cycle 12.
+     - startup bench with supply_ramp=1 at tt, slow and fast
+   * - EN dropped for 1 us in phase 0 and in phase 1
+     - Both drops stop the clock and restart it from EN. The fourth period after each restart is within 4e-13% of the eleventh.
+     - bench/modes/en_drop.spice at tt
+   * - TEST raised in the middle of a ramp and dropped in phase A of a frame
+     - The ramps chain with a 15.81 us ramp, and the fourth ramp is within 0.0006% of the final one. After TEST falls the fourth period is within 0.0003% of the settled 30.185 us.
+     - bench/modes/test_phase_a.spice at tt
+   * - TEST dropped in phase B, with COMP and PHT high
+     - The phase select dips to 0.61 V for 0.1 ns, the phase latch holds, C2 keeps its charge (0 mV dip) and CLK shows no extra pulse. The fourth period after the drop is within 0.0003% of the settled one.
+     - bench/modes/test_phase_b.spice at tt
+   * - TEST high with TCLK idle
+     - PHT stays at 0.4 mV and SYNC low, S2 stays off (1.8 mV), and the ramps chain with 1.05 us TRIP pulses, the fourth within 0.0006% of the final one.
+     - bench/modes/test_idle.spice at tt

@@ -150,3 +150,7 @@ The fault startup_injector_grounded was not caught in the same CI run. With the 
 On the first extracted core the comparator bench read 2.35%, 2.65% and 2.20% of the half period at tt, slow and fast, against 0.79% to 0.91% on the schematic. A local run of the main configuration (signoff run at commit b9545a3, old drawing) read period_sigma at 0.0037 over 30 samples, because about 330 ns of delay in each half varied from sample to sample. An ac run at the trip point gave group delays of 69 ns at the first-stage output and 466 ns at stage2, so the stage2 pole set the delay. Its wiring carried 4.6 fF, with 1.42 fF of it to drive, which the inverter's gain multiplies. Scratch copies of the extracted netlist with single nets' wire capacitors removed ranked the nets: without stage2's the delay fell to 0.94% at tt and 1.08% at slow, without a and b to 2.18% and 2.48%. With stage2, a, b and drive drawn small and a fourth second-stage tail unit, the emulated delay was 0.79%, 0.92% and 0.72%.
 
 The output stage was redrawn with the inverter beside the stage2 mirror drains, one short vertical joining them and no wire of drive, EN, pull or down beside it. Stage2 now carries 0.87 fF and drive 1.35 fF. The fourth tail unit adds about 20 nA at tt. The comparator bench on the extracted core now reads 0.888%, 0.996% and 0.792% (128.7/130.0 ns, 170.7/179.8 ns and 90.3/91.1 ns). a and b still carry 3.8 fF each, 0.97 fF of it between them where they cross beside the quad, and drawing them smaller is the next step for margin at slow.
+
+## Comparator offset over 200 samples
+
+`make comparator-mc` at commit 6093715 ran the comparator bench's trip search on 200 fixed-seed mismatch samples of the extracted core at tt. Every sample tripped, both in the coarse sweep and on the slow ramp, so none failed to trip. The offset had a mean of −1.31 mV and a sigma of 10.5 mV, and ranged from −30.6 mV to +29.7 mV. The row comparator_offset (at most 6 mV) stays open at that figure, with the three sizings above as its attempts.

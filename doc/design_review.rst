@@ -193,8 +193,8 @@ Each mode change of the plan was run once on the whole timer, with the timing co
      - The start-up node peaks at 0.49 V, 0.64 V and 0.25 V (tt, slow, fast), and the fourth period is within 8.3e-5% of the twelfth at every corner. The source current at cycle 4 is within 0.002% of its value at cycle 12.
      - startup bench with supply_ramp=1 at tt, slow and fast
    * - EN dropped for 1 us in phase 0 and in phase 1
-     - Both drops stop the clock and restart it from EN. The fourth period after each restart is within 4e-13% of the eleventh.
-     - bench/modes/en_drop.spice at tt
+     - The first drop falls in phase 0 and the second in phase 1. Both stop the clock and restart it from EN, and the fourth period after each restart is within 1e-13% of the eleventh.
+     - bench/modes/en_drop.spice at tt, rerun at commit ddea3d1 with the second drop moved into phase 1
    * - TEST raised in the middle of a ramp and dropped in phase A of a frame
      - The ramps chain with a 15.81 us ramp, and the fourth ramp is within 0.0006% of the final one. After TEST falls the fourth period is within 0.0003% of the settled 30.185 us.
      - bench/modes/test_phase_a.spice at tt

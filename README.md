@@ -2,7 +2,7 @@
 
 Cuatick is a 32.768 kHz sleep timer for a power-management chip on IHP SG13G2. It is an RC relaxation oscillator with comparator offset cancellation, drawing under 500 nW from a 1.08 V to 1.32 V supply over 0 C to 70 C, untrimmed. A test mode exposes the comparator offset and the current mismatch that the swap hides from a tester that measures only the period.
 
-One comparator, two matched 50 nA current sources and two 3.8 pF capacitors share one 3.99 MOhm resistor. In phase 0, source 1 charges C1 on node V1 while source 2 develops the threshold I2·R across the resistor on node V2. In phase 1 the roles swap. The comparator output is the phase itself, so no flip-flop sits in the loop. With C1 = C(1+α), C2 = C(1−α), I1 = I(1−β), I2 = I(1+β) and an offset Vos, the half periods keep the offset while the full period cancels it to first order:
+One comparator, two matched 50 nA current sources and two 3.8 pF capacitors share one 3.85 MOhm resistor. In phase 0, source 1 charges C1 on node V1 while source 2 develops the threshold I2·R across the resistor on node V2. In phase 1 the roles swap. The comparator output is the phase itself, so no flip-flop sits in the loop. With C1 = C(1+α), C2 = C(1−α), I1 = I(1−β), I2 = I(1+β) and an offset Vos, the half periods keep the offset while the full period cancels it to first order:
 
     t0 = (I2·R + Vos)·C1/I1 + td        t1 = (I1·R − Vos)·C2/I2 + td
     T  = t0 + t1 ≈ 2RC·(1 + 2αβ + (Vos/IR)·(α+β)) + 2td
@@ -44,9 +44,11 @@ The model, its Allan deviation, the logic flow and its slack, the drawn blocks a
 
 ## Use
 
-`make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic, runs the tests of the benches' own measurements, and then runs `signoff run` on every configuration in signoff/. `make test` is the project's test command, and `.ci/run` calls it. `make modes` runs the mode-change decks in bench/modes (the supply rising with EN high at every corner, and EN dropped, TEST raised and dropped, and TEST high with TCLK idle at typical) and prints their figures. It is not part of CI.
+`make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic and the drawn timing core, runs the tests of the benches' own measurements, and then runs `signoff run` on both configurations in signoff/: cuatick.toml for the whole timer and cuatick_timing.toml for the drawn core alone. `make test` is the project's test command, and `.ci/run` calls it and prints how long it took.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with XSPICE d_cosim and Icarus), Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
+Three targets are run by hand and are not part of CI. `make modes` runs the mode changes (the supply rising with EN high at every corner, EN dropped in each phase, TEST raised and dropped in both phases of a frame, and TEST high with TCLK idle). `make crossings` runs the bias, comparator and period benches at the four crossings of the specification's ranges listed in doc/crossings.md. `make comparator-mc` runs the comparator's trip search on 200 mismatch samples of the drawn core.
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with XSPICE d_cosim and Icarus), Icarus Verilog, Yosys, KLayout with its Python (`PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
 
 ## Pins
 
@@ -65,9 +67,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: cuatick_bias, cuatick_sources, cuatick_switches, cuatick_resistor, cuatick_caps, cuatick_comparator, cuatick_phase, and the analog top level cuatick_core |
+| spice/ | one subcircuit a file: cuatick_bias (PBIAS and PCAS for the sources, PBIASC for the comparator), cuatick_sources, cuatick_switches, cuatick_resistor, cuatick_caps, cuatick_comparator, cuatick_phase, the drawn core cuatick_timing and the analog top level cuatick_core |
+| layout/ | the KLayout script that draws cuatick_timing (`make layout`, into build/gds) and the script of its picture (`make picture`) |
 | rtl/ | the test logic (cuatick_test.sv), its Yosys script and the converter that writes the gate netlist as a SPICE subcircuit |
-| bench/ | ngspice testbenches, the Icarus testbenches of the logic, and the decoder of the test-mode frame |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| bench/ | ngspice testbenches, the mode-change decks (bench/modes), the configuration of the runs outside CI (outside_ci.toml), the Icarus testbenches of the logic and the decoder of the test-mode frame |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | tests of the benches' measurements (tests/cases) and the planted faults (tests/faults) |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, the crossings and the picture of the drawn core |

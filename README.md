@@ -22,25 +22,35 @@ This follows *An RC Oscillator With Comparator Offset Cancellation* (A. Paidimar
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads, as `signoff run signoff/cuatick.toml` printed them when `.ci/run` ran on a fresh clone of commit d35a642 (corners tt at 1.2 V and 27 C, slow at ss, 1.08 V, 0 C with wcs passives, fast at ff, 1.32 V, 70 C with bcs passives). No block is drawn or extracted yet, so the rows that the specification marks as extracted are met only on the schematic.
+The figures below are those that `signoff run` printed when `.ci/run` ran on a fresh clone of commit a0bb8aa. Corner tt is typical at 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with wcs passives, and fast is ff at 1.32 V and 70 C with bcs passives. The timing core (comparator, source pair, switches and capacitors with the wires between them) ran as its drawn and extracted netlist in every row. The bias, the resistor and the phase block ran as schematics with floorplan wire loads on the nets between the blocks, which is why signoff calls the rows of the whole timer "met on the schematic". The margin is the distance from the worst figure to the limit.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| frequency (kHz) | 29.49 to 36.04 at tt | 32.62 | | | met |
-| frequency at every corner (kHz) | 21.30 to 44.24 | 32.62 | 26.68 | 40.73 | met |
-| duty cycle (%) | 45 to 55 at tt | 49.85 | | | met |
-| drift over 0 C to 70 C (%) | at most 2 | 0.096 | 0.158 | 0.043 | met |
-| change over 1.08 V to 1.32 V at 27 C (%) | at most 0.5 | 0.028 | 0.028 | 0.068 | met |
-| period sigma over 30 mismatch samples | at most 0.003 | 0.00050 on 29 samples, one sample stops | | | open |
-| fourth period against the final one (%) | at most 1 | 1.2e-6 | 8.8e-7 | 1.5e-5 | met |
-| power, test logic in reset (nW) | at most 500 at tt | 424 | | | met |
-| test-mode count error (counts) | at most 3 | 13.7 | 14.2 | 10.8 | open |
-| test-mode count error on three mismatch samples (counts) | at most 3 | 9.5 to 15.7 | | | open |
-| comparator delay (% of the half period) | at most 1 | 0.57 | 0.52 | 0.64 | met |
-| bias settling after EN (us) | at most 60 | 24.5 | 27.7 | 18.1 | met |
-| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
+| Row | Limit | tt | slow | fast | Worst, margin | Status |
+|---|---|---|---|---|---|---|
+| frequency (kHz) | 29.49 to 36.04 at tt | 33.13 | | | 33.13, 2.91 below the maximum | met |
+| frequency at every corner (kHz) | 21.30 to 44.24 | 33.13 | 27.10 | 41.32 | 41.32 at fast, 2.92 | met |
+| duty cycle (%) | 45 to 55 at tt | 50.89 | | | 50.89, 4.11 | met |
+| drift over 0 C to 70 C (%) | at most 2 | 0.129 | 0.204 | 0.069 | 0.204 at slow, 1.80 | met |
+| change over 1.08 V to 1.32 V at 27 C (%) | at most 0.5 | 0.105 | 0.122 | 0.127 | 0.127 at fast, 0.37 | met |
+| period sigma/mean over 30 mismatch samples | at most 0.003 | 0.00140 | | | 0.00140, 0.0016 | met |
+| fourth period against the final one (%) | at most 1 | 1.3e-13 | 2.7e-4 | 3.3e-4 | 3.3e-4 at fast, 1.0 | met |
+| power, test logic in reset (nW) | at most 500 at tt | 455.7 | | | 455.7, 44.3 | met |
+| test-mode count error (counts) | at most 3 | 1.573 | 0.102 | 2.385 | 2.385 at fast, 0.615 | met |
+| test-mode count error on three mismatch samples (counts) | at most 3 | 4.288, 0.541, 3.657 | | | 4.288 on sample 1, 1.29 over | open |
+| comparator delay (% of the half period) | at most 1 | 0.888 | 0.996 | 0.792 | 0.996 at slow, 0.004 | met |
+| bias settling after EN (us) | at most 60 | 23.12 | 27.38 | 19.97 | 27.38 at slow, 32.6 | met |
+| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 
-The model, its Allan deviation, the logic flow and its slack, the drawn blocks and the datasheet are not built yet. They and the three open rows are listed in signoff/pending with their reasons, and that run ended in SIGNOFF OPEN.
+The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same CI run:
+
+| Check or row | Limit | Figure | Status |
+|---|---|---|---|
+| DRC, LVS | zero errors, match | 0, match | met |
+| comparator delay, extracted core (% of the half period) | at most 1 | 0.888, 0.996, 0.792 (tt, slow, fast) | met |
+| V1 against V2 capacitance, mirrored switch states (fF) | at most 0.2 | 0.030, 0.064, 0.040 (tt, slow, fast) | met |
+| comparator offset sigma, 30 samples at tt (mV) | at most 6 | 11.03 | open |
+| layout fault quad_gate_via_missing | caught by LVS | caught | met |
+
+The comparator offset over 200 samples (make comparator-mc) has a sigma of 10.5 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1660 s on this machine's 8 cores. The model, its Allan deviation, the logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the two open rows above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
 
 ## Use
 

@@ -154,3 +154,7 @@ The output stage was redrawn with the inverter beside the stage2 mirror drains, 
 ## Comparator offset over 200 samples
 
 `make comparator-mc` at commit 6093715 ran the comparator bench's trip search on 200 fixed-seed mismatch samples of the extracted core at tt. Every sample tripped, both in the coarse sweep and on the slow ramp, so none failed to trip. The offset had a mean of −1.31 mV and a sigma of 10.5 mV, and ranged from −30.6 mV to +29.7 mV. The row comparator_offset (at most 6 mV) stays open at that figure, with the three sizings above as its attempts.
+
+## Test-mode difference reads about 1% high
+
+In the CI runs on commits 3b52573 and a0bb8aa, testmode_counts_mismatch read 4.29, 0.54 and 3.66 counts on its three samples, against differences of 657, −18 and 439 counts. Every run of the testmode bench reads NA − NB above 16·fT·(t0 − t1) by 0.6% to 1.1% of the difference (0.13% at slow), so the error grows with the mismatch of the die. The redrawn core draws different mismatch for the same seeds, and the first and third samples now carry about twice the difference of the earlier drawing (285 counts and 2.09 counts of error in a local run on commit b9545a3), which is why the row missed only after the redraw. Incomplete settling of the resistor after each swap was ruled out: a scratch deck of cuatick_resistor at tt settles from a 1 nA step with a 1.05 us time constant and is settled to the last digit 15 us later. The cause is not found yet, and the row is listed in signoff/pending.

@@ -119,7 +119,7 @@ Findings on the first circuit and the revised plan
    * - R13
      - The power bench took 13 of CI's minutes, because the 213 logic cells shared the timer's transient.
      - medium
-     - The power bench is a command bench that runs the timer and the logic in reset as two transients and sums them. It takes 86 s at tt.
+     - The power bench is a command bench that runs the timer and the logic in reset as two transients and sums them. It took 96 s at tt in the CI run on commit a0bb8aa.
      - row power_typ
    * - R14
      - The comparator bench ran on an ideal bias, ideal ramp sources and a stand-in resistor.
@@ -169,7 +169,7 @@ Findings on the first circuit and the revised plan
    * - R23
      - CI would overrun 30 minutes.
      - medium
-     - The power split, transients that end after their last edge, capacitance-only extraction, and the two configurations run side by side.
+     - The power split, transients that end after their last edge (periods 4 and 5 in the period, tempco and supply benches), a comparator bench that no longer sweeps across the fold in dc, capacitance-only extraction, the test-mode runs started first, and the two configurations run side by side. CI took 1660 s on commit a0bb8aa.
      - CI's time, which .ci/run prints
    * - R24
      - Offset, delay and current targets did not close together.

@@ -95,9 +95,7 @@ class Mos:
         y = edge + reach * side
         cell = self.block
         cell.box("poly", self.gate.left, min(edge, y), self.gate.right, max(edge, y))
-        cell.box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        cell.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        cell.box("m1", x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
+        cell.poly_contact(x, y, m1, square=True)
         return x, y
 
     def strip(self, name):
@@ -123,6 +121,13 @@ class Block:
         self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         self.box(below, x - pad_below / 2, y - pad_below / 2, x + pad_below / 2, y + pad_below / 2)
         self.box(above, x - pad_above / 2, y - pad_above / 2, x + pad_above / 2, y + pad_above / 2)
+
+    def poly_contact(self, x, y, m1=(0.3, 0.32), square=False):
+        """Contact and metal1 pad on poly centred on (x, y), with a poly square under it if asked."""
+        if square:
+            self.box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("m1", x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
 
     def stack(self, x, y, bottom, top):
         for metal in METALS[METALS.index(bottom):METALS.index(top)]:
@@ -177,8 +182,7 @@ def draw_sources():
     for bottom, top in ((unit["xm1a"], unit["xm1b"]), (cascode[1], cascode[0])):
         x = top.gate.center().x
         block.box("poly", x - 0.5, bottom.gate.top, x + 0.5, top.gate.bottom)
-        block.box("cont", x - 0.08, -0.08, x + 0.08, 0.08)
-        block.box("m1", x - 0.15, -0.16, x + 0.15, 0.16)
+        block.poly_contact(x, 0)
 
     # left ends: MID2A between the B units, MID1A around it
     left = unit["xm2a"].a.center().x
@@ -480,8 +484,7 @@ def draw_comparator():
     block.wire("m2", [(steer_spine, -4.8), (steer_spine, 4.8)])
     x = m["xtail1a"].gate.center().x
     block.box("poly", x - 0.5, m["xtail2d"].gate.bottom, x + 0.5, m["xtail2a"].gate.top)
-    block.box("cont", x - 0.08, 0.72, x + 0.08, 0.88)
-    block.box("m1", x - 0.15, 0.64, x + 0.15, 0.96)
+    block.poly_contact(x, 0.8)
     pbiasc = (x, 0.8)
 
     # column supply: dummies whole, both ends and the tie
@@ -535,8 +538,7 @@ def draw_comparator():
             gate = m[name].gate
             block.box("poly", gate.left, edge, gate.right, y)
         block.box("poly", min(m[names[0]].gate.left, contact_x - 0.15), y - 0.15, m[names[-1]].gate.right, y + 0.15)
-        block.box("cont", contact_x - 0.08, y - 0.08, contact_x + 0.08, y + 0.08)
-        block.box("m1", contact_x - 0.15, y - 0.16, contact_x + 0.15, y + 0.16)
+        block.poly_contact(contact_x, y)
         return contact_x, y
 
     # Up and down come in from the pair on metal4, the layer that loads them least. Their lanes
@@ -572,9 +574,7 @@ def draw_comparator():
     inverter_x = m["xinv_n"].gate.center().x
     block.wire("m1", [stage2, (stage2[0], prow)], 0.2)
     block.box("poly", m["xinv_n"].gate.left, m["xinv_p"].active.top, m["xinv_n"].gate.right, m["xinv_n"].active.bottom)
-    block.box("poly", inverter_x - 0.15, middle - 0.15, inverter_x + 0.15, middle + 0.15)
-    block.box("cont", inverter_x - 0.08, middle - 0.08, inverter_x + 0.08, middle + 0.08)
-    block.box("m1", inverter_x - 0.15, middle - 0.16, inverter_x + 0.15, middle + 0.16)
+    block.poly_contact(inverter_x, middle, square=True)
     block.wire("m1", [(stage2[0], middle), (inverter_x, middle)], 0.2)
 
     # drive: both inverter drains to the buffer gate line, the PMOS drain shared with xoff
@@ -586,9 +586,7 @@ def draw_comparator():
     block.wire("m2", [(drive_x, row), (drive_x, prow), at("xinv_p", "b")])
     block.via("via1", drive_x, middle)
     block.box("poly", m["xbuf_n"].gate.left, m["xbuf_p"].active.top, m["xbuf_n"].gate.right, m["xbuf_n"].active.bottom)
-    block.box("poly", buffer_x - 0.15, middle - 0.15, buffer_x + 0.15, middle + 0.15)
-    block.box("cont", buffer_x - 0.08, middle - 0.08, buffer_x + 0.08, middle + 0.08)
-    block.box("m1", buffer_x - 0.15, middle - 0.16, buffer_x + 0.15, middle + 0.16)
+    block.poly_contact(buffer_x, middle, square=True)
     block.wire("m1", [(drive_x, middle), (buffer_x, middle)], 0.2)
 
     # COMP

@@ -59,7 +59,7 @@ if settled > 0.5
   meas tran t_settled when deviation=band cross=last
   let settle_us = (t_settled - t_enable)*1e6
 else
-  let settle_us = (200u - t_enable)*1e6
+  let settle_us = (time[length(time) - 1] - t_enable)*1e6
 end
 let i_final_na = i_end*1e9
 let ivdd_na = ivdd_end*1e9

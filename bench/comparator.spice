@@ -76,7 +76,7 @@ sforce force v1 hold 0 force_switch
 
 .control
 set num_threads=1
-save v(vdd) v(force) v(hold) v(comp) v(v1) v(v2) v(pbias) v(s1) v(s5) v(s6) v(pbiasc) i(vtiming)
+save v(vdd) v(force) v(comp) v(v1) v(v2) v(pbias) v(s1) v(s5) v(s6) v(pbiasc) i(vtiming)
 
 * a 1 TOhm shunt on every node (0.2 pA on the ramp) and a higher iteration limit help the dc points converge
 option rshunt=1e12 itl2=5000

@@ -50,7 +50,7 @@ The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same
 | comparator offset sigma, 30 samples at tt (mV) | at most 6 | 11.03 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-The comparator offset over 200 samples (make comparator-mc) has a sigma of 10.5 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1660 s on this machine's 8 cores. The model, its Allan deviation, the logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the two open rows above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
+The comparator offset over 200 samples (make comparator-mc) has a sigma of 10.5 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1660 s on this machine's 8 cores. A second CI run on commit f2ed351, whose changes leave every figure the same, printed the same figures and took 1778 s, so CI is close to its 30-minute budget. The model, its Allan deviation, the logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the two open rows above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
 
 ## Use
 

@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 
 * normal mode from enable, then test mode on the same devices
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
-vtest test_source 0 pwl(0 0 320u 0 320.005u {vdd})
+vtest test_source 0 pwl(0 0 200u 0 200.005u {vdd})
 ren en_source en 1k
 rtest test_source test 1k
 
@@ -30,31 +30,39 @@ cclk clk 0 20f
 
 .control
 save v(vdd) v(clk)
-tran 20n 1180u 0 40n
+* pause before TEST rises, take the normal-mode half periods, then run only until the frame is out
+stop when time > 196u
+tran 20n 1200u 0 40n
 let threshold = v(vdd)[0] / 2
 
-* normal-mode half periods, periods 3 to 6, all before TEST rises
+* normal-mode half periods, periods 3 and 4, all before TEST rises
 meas tran rise3 when v(clk)=$&threshold rise=3
 meas tran rise4 when v(clk)=$&threshold rise=4
 meas tran rise5 when v(clk)=$&threshold rise=5
-meas tran rise6 when v(clk)=$&threshold rise=6
-meas tran rise7 when v(clk)=$&threshold rise=7
 meas tran fall3 when v(clk)=$&threshold fall=3
 meas tran fall4 when v(clk)=$&threshold fall=4
-meas tran fall5 when v(clk)=$&threshold fall=5
-meas tran fall6 when v(clk)=$&threshold fall=6
-if rise7 gt 320u
-  echo "normal mode ran fewer than 7 periods before TEST rose"
+if rise5 gt 196u
+  echo "period 4 of normal mode did not end before TEST rose"
   quit 1
 end
-let t1 = (fall3 + fall4 + fall5 + fall6 - rise3 - rise4 - rise5 - rise6) / 4
-let t0 = (rise7 - rise3) / 4 - t1
+let t1 = (fall3 + fall4 - rise3 - rise4) / 2
+let t0 = (rise5 - rise3) / 2 - t1
 let t0_us = t0 * 1e6
 let t1_us = t1 * 1e6
 echo "t0_us = $&t0_us"
 echo "t1_us = $&t1_us"
 
-* SDO and SYNC stay digital. Bridged to analog, their edges made ngspice step
+* The frame takes the 125 us wait after reset, about 34 test-mode ramps (a half period
+* and the 1 us TRIP each) and the 2 us shift; 1.5 us a ramp leaves about two ramps spare.
+* A frame still unfinished here leaves SYNC low, and the post script then prints no figure.
+let frame_end = 200u + 135u + 34 * ((t0 + t1) / 2 + 1.5u)
+let frame_end_us = frame_end * 1e6
+echo "frame_end_us = $&frame_end_us"
+delete all
+stop when time > $&frame_end
+resume
+
+* SYNC and SDO stay digital. Bridged to analog, their edges made ngspice step
 * back in time behind Icarus, so the frame is written out and decoded by the post script.
 eprint sync_digital sdo_digital > testmode_events.txt
 .endc

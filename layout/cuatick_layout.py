@@ -289,50 +289,89 @@ def draw_switches():
 
 def draw_caps():
     block = Block("cuatick_caps")
-    pitch = 28.0
     order = ["DABBAD", "DBAABD"]
     unit = pcell("cmim", w="25.12u", l="25.12u")
     half = 25.12 / 2
     plate = half + 0.04
-    centres = [16.0 + pitch * column for column in range(6)]
+    side = 2 * plate
+
+    # Gaps between the topmetal1 plates. A unit of C1 beside one of C2 coupled them by
+    # 1.3 fF, and every A to B gap now holds a grounded topmetal1 line (2 um, 1.8 um each side).
+    # Beside a dummy the plain gap stays. The centre gap holds the crossing.
+    plain, shielded, centre = 2.8, 5.6, 14.0
+    gaps = [plain, shielded, centre, shielded, plain]
+    centres = [16.0]
+    for gap in gaps:
+        centres.append(centres[-1] + side + gap)
+    row = (side + shielded) / 2
+    middle = (centres[2] + centres[3]) / 2
+    edge = row + plate
 
     # Only the dummies follow the order string. A and B are set by the wiring below, where the
     # bus stubs reach columns 1 and 4 and the centre straps join columns 2 and 3.
-    for row, side in zip(order, (1, -1)):
-        y = 14.0 * side
-        for column, name in enumerate(row):
+    for line, sign in zip(order, (1, -1)):
+        y = row * sign
+        for column, name in enumerate(line):
             x = centres[column]
             block.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x - half, y - half)))
 
             # dummies: top plate to the bottom plate beside the array
             if name == "D":
                 outward = -1 if column == 0 else 1
-                edge = x + plate * outward
-                block.box("tm1", edge - 0.5 * outward, y - 1.5, edge + 2.4 * outward, y + 1.5)
-                block.via("topvia1", edge + 1.4 * outward, y)
+                rim = x + plate * outward
+                block.box("tm1", rim - 0.5 * outward, y - 1.5, rim + 2.4 * outward, y + 1.5)
+                block.via("topvia1", rim + 1.4 * outward, y)
 
-    # one bottom plate under the array, the ground of every unit
-    block.box("m5", 0.0, -14.0 - half - 0.6, centres[-1] + half + 3.6, 14.0 + half + 0.6)
-
-    # C1 bus above the array, C2 below; stubs to the outer units of each row
-    bus = 14.0 + plate + 1.64 + 1.5
+    # C1 bus above the array, C2 below, each beyond a grounded line; stubs to the outer units of each row
+    screen = edge + 1.8 + 1.0
+    bus = screen + 1.0 + 1.8 + 1.5
     for column in (1, 4):
-        mirrored(block, "tm1", [(centres[column], 14.0 + plate - 0.5), (centres[column], bus)], 3.0)
+        mirrored(block, "tm1", [(centres[column], edge - 0.5), (centres[column], bus)], 3.0)
     mirrored(block, "tm1", [(centres[1] - 1.5, bus), (centres[-1] + half + 10.0, bus)], 3.0)
 
-    # the two inner units of each row joined across the centre gap
-    middle = (centres[2] + centres[3]) / 2
-    mirrored(block, "tm1", [(middle - 1.5, 14.0), (middle + 1.5, 14.0)], 4.0)
+    # one bottom plate under the array and its grounded lines, the ground of every unit
+    block.box("m5", 0.0, -screen - 1.2, centres[-1] + half + 3.6, screen + 1.2)
 
-    # The two nets cross the axis here on topmetal2, side by side. Exact mirror images would
-    # meet on the axis, so the crossing is a half-turn image of itself instead.
-    for net, x in ((1, middle - 2.0), (-1, middle + 2.0)):
-        block.wire("tm2", [(x, bus * net), (x, -14.0 * net)], 2.0)
+    # the two inner units of each row joined across the centre gap
+    mirrored(block, "tm1", [(middle - centre / 2 - 0.5, row), (middle + centre / 2 + 0.5, row)], 2.0)
+
+    # The two nets cross the axis here on topmetal2, a grounded topmetal2 line between them and a
+    # grounded topmetal1 line under each. Exact mirror images would meet on the axis, so the
+    # crossing is a half-turn image of itself instead.
+    lane = 4.2
+    for net, x in ((1, middle - lane), (-1, middle + lane)):
+        block.wire("tm2", [(x, bus * net), (x, -row * net)], 2.0)
         block.via("topvia2", x, bus * net)
-        block.via("topvia2", x, -14.0 * net)
+        block.via("topvia2", x, -row * net)
+    block.wire("tm2", [(middle, -row - 3.0), (middle, row + 3.0)], 2.0)
+    block.via("topvia2", middle, 0.0)
+
+    # grounded topmetal1 lines, each tied down to the bottom plate every 5 um
+    def ground_line(points):
+        block.wire("tm1", points, 2.0)
+        (x1, y1), (x2, y2) = points
+        count = max(1, int(max(abs(x2 - x1), abs(y2 - y1)) // 5.0))
+        for step in range(count + 1):
+            block.via("topvia1", x1 + (x2 - x1) * step / count, y1 + (y2 - y1) * step / count)
+
+    left, right = centres[0] - plate, centres[-1] + plate
+    ground_line([(left + 1.0, 0.0), (right - 1.0, 0.0)])
+    for column in (1, 3):
+        x = centres[column] + plate + shielded / 2
+        ground_line([(x, -edge + 1.0), (x, edge - 1.0)])
+    # the lines under the crossing, open where the straps pass
+    for x in (middle - lane, middle + lane):
+        for y1, y2 in ((-edge + 1.0, -row - 3.8), (-row + 3.8, row - 3.8), (row + 3.8, edge - 1.0)):
+            ground_line([(x, y1), (x, y2)])
+    # the lines between each bus and its row, open where the stubs pass
+    cuts = sorted([centres[1], centres[4]])
+    spans = [(left + 1.0, cuts[0] - 4.3), (cuts[0] + 4.3, cuts[1] - 4.3), (cuts[1] + 4.3, right - 1.0)]
+    for x1, x2 in spans:
+        for sign in (1, -1):
+            ground_line([(x1, screen * sign), (x2, screen * sign)])
 
     return block, {"C1": (centres[-1] + half + 10.0, bus), "C2": (centres[-1] + half + 10.0, -bus),
-                   "VSS": (centres[-1] + half + 2.0, 0.0)}
+                   "VSS": (centres[-1] + half + 2.0, 0.0), "east": centres[-1] + half + 10.0}
 
 
 # comparator
@@ -633,7 +672,10 @@ def draw_top():
     sources, source_points = draw_sources()
     comparator, comparator_points = draw_comparator()
 
-    origin = {"caps": (0, 0), "switches": (182.0, 0), "sources": (200.0, 0), "comparator": (233.0, 0)}
+    # the other blocks follow the east end of the capacitor buses
+    shift = cap_points["east"] - 178.56
+    origin = {"caps": (0, 0), "switches": (182.0 + shift, 0), "sources": (200.0 + shift, 0),
+              "comparator": (233.0 + shift, 0)}
     top.place(caps, *origin["caps"])
     top.place(switches, *origin["switches"])
     top.place(sources, *origin["sources"])

@@ -114,7 +114,7 @@ Findings on the first circuit and the revised plan
    * - R12
      - Test mode sees unequal parasitic capacitance on V1 and V2 at 1.05 counts per fF.
      - high once drawn
-     - V1 and V2 are drawn as mirror images in cuatick_timing. The extracted wiring differs by 0.011 fF.
+     - V1 and V2 are drawn as mirror images in cuatick_timing. In the signoff run of the drawn core's configuration at commit 8f328d3 they differ by 0.030 fF at tt and 0.052 fF at slow.
      - row ramp_balance of the drawn core, and the testmode rows on the extracted core
    * - R13
      - The power bench took 13 of CI's minutes, because the 213 logic cells shared the timer's transient.
@@ -154,7 +154,7 @@ Findings on the first circuit and the revised plan
    * - R20
      - The test-mode error budget overran its own allowance.
      - high
-     - The budget was split again: 0.2 fF on V1 and V2, 0.3 mV on PBIASC, 0.05 fC of kickback and 0.7 ns of skew.
+     - The budget was split again: 0.2 fF on V1 and V2, 0.3 mV on PBIASC, 0.05 fC of kickback and 0.7 ns of skew. The budget had no line for coupling between C1 and C2, and the first drawn array coupled them by 24 fF, which made test mode read the offset 0.6% higher than normal mode (the design notes name the run that showed it). The array is now shielded to 1.32 fF, and the testmode bench read 0 counts at tt and 0.555, 0.097 and 0.725 counts on its samples at commit 8f328d3.
      - rows testmode_counts and testmode_counts_mismatch on the extracted core
    * - R21
      - The wires between the blocks belonged to no layout.
@@ -180,7 +180,7 @@ Findings on the first circuit and the revised plan
 Mode changes
 ------------
 
-Each mode change of the plan was run once on the whole timer, with the timing core drawn and extracted and the bias, resistor and phase block as schematics, by ``make modes`` at commit 6093715. The decks are in bench/modes and the supply ramp is a parameter of the startup bench. Each case must leave the timer running normally, or in the stated test-mode state, within four cycles.
+Each mode change of the plan was run once on the whole timer, with the timing core drawn and extracted and the bias, resistor and phase block as schematics, by ``make modes`` at commit 8f328d3, with the shielded capacitor array. The decks are in bench/modes and the supply ramp is a parameter of the startup bench. Each case must leave the timer running normally, or in the stated test-mode state, within four cycles.
 
 .. list-table::
    :header-rows: 1
@@ -190,16 +190,16 @@ Each mode change of the plan was run once on the whole timer, with the timing co
      - Result
      - Run
    * - The supply rises from 0 V with EN already high
-     - The start-up node peaks at 0.49 V, 0.64 V and 0.25 V (tt, slow, fast), and the fourth period is within 8.3e-5% of the twelfth at every corner. The source current at cycle 4 is within 0.002% of its value at cycle 12.
+     - The start-up node peaks at 0.49 V, 0.64 V and 0.25 V (tt, slow, fast), and the fourth period is within 9.9e-5% of the twelfth at every corner. The source current at cycle 4 is within 0.0011% of its value at cycle 12.
      - startup bench with supply_ramp=1 at tt, slow and fast
    * - EN dropped for 1 us in phase 0 and in phase 1
-     - The first drop falls in phase 0 and the second in phase 1. Both stop the clock and restart it from EN, and the fourth period after each restart is within 1e-13% of the eleventh.
-     - bench/modes/en_drop.spice at tt, rerun at commit ddea3d1 with the second drop moved into phase 1
+     - The first drop falls in phase 0 and the second in phase 1. Both stop the clock and restart it from EN, and the fourth period after each restart is within 4e-13% of the eleventh.
+     - bench/modes/en_drop.spice at tt
    * - TEST raised in the middle of a ramp and dropped in phase A of a frame
-     - The ramps chain with a 15.81 us ramp, and the fourth ramp is within 0.0006% of the final one. After TEST falls the fourth period is within 0.0003% of the settled 30.185 us.
+     - The ramps chain with a 15.89 us ramp, and the fourth ramp equals the final one to the printed digit. After TEST falls the fourth period is within 0.0003% of the settled 30.165 us.
      - bench/modes/test_phase_a.spice at tt
    * - TEST dropped in phase B, with COMP and PHT high
-     - The phase select dips to 0.61 V for 0.1 ns, the phase latch holds, C2 keeps its charge (0 mV dip) and CLK shows no extra pulse. The fourth period after the drop is within 0.0003% of the settled one.
+     - The phase select dips to 0.61 V for 0.1 ns, the phase latch holds, C2 keeps its charge (0 mV dip) and CLK shows no extra pulse. The fourth period after the drop equals the settled 30.165 us to the printed digit.
      - bench/modes/test_phase_b.spice at tt
    * - TEST high with TCLK idle
      - PHT stays at 0.4 mV and SYNC low, S2 stays off (1.8 mV), and the ramps chain with 1.05 us TRIP pulses, the fourth within 0.0006% of the final one.

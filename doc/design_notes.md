@@ -153,8 +153,18 @@ The output stage was redrawn with the inverter beside the stage2 mirror drains, 
 
 ## Comparator offset over 200 samples
 
-`make comparator-mc` at commit 6093715 ran the comparator bench's trip search on 200 fixed-seed mismatch samples of the extracted core at tt. Every sample tripped, both in the coarse sweep and on the slow ramp, so none failed to trip. The offset had a mean of −1.31 mV and a sigma of 10.5 mV, and ranged from −30.6 mV to +29.7 mV. The row comparator_offset (at most 6 mV) stays open at that figure, with the three sizings above as its attempts.
+`make comparator-mc` at commit 6093715 ran the comparator bench's trip search on 200 fixed-seed mismatch samples of the extracted core at tt. Every sample tripped, both in the coarse sweep and on the slow ramp, so none failed to trip. The offset had a mean of −1.31 mV and a sigma of 10.5 mV, and ranged from −30.6 mV to +29.7 mV. After the capacitor array was shielded the extracted devices come in a new order and draw new mismatch: `make comparator-mc` at commit 8f328d3 gave a value for all 200 samples, so again none failed to trip, with a mean of −2.80 mV, a sigma of 10.85 mV and a range of −31.5 mV to +28.4 mV. The row comparator_offset (at most 6 mV) stays open at that figure, with the three sizings above as its attempts.
+## Test-mode difference read about 0.7% high: C1 coupled to C2
 
-## Test-mode difference reads about 1% high
+In the CI runs on commits 3b52573 and a0bb8aa, testmode_counts_mismatch read 4.29, 0.54 and 3.66 counts on its three samples, against differences of 657, −18 and 439 counts, so the row missed, and every run read NA − NB 0.6% to 1.1% of the difference above 16·fT·(t0 − t1). Incomplete settling of the resistor after each swap was ruled out first: a scratch deck of cuatick_resistor at tt settles from a 1 nA step with a 1.05 us time constant and is settled to the last digit 15 us later.
 
-In the CI runs on commits 3b52573 and a0bb8aa, testmode_counts_mismatch read 4.29, 0.54 and 3.66 counts on its three samples, against differences of 657, −18 and 439 counts. Every run of the testmode bench reads NA − NB above 16·fT·(t0 − t1) by 0.6% to 1.1% of the difference (0.13% at slow), so the error grows with the mismatch of the die. The redrawn core draws different mismatch for the same seeds, and the first and third samples now carry about twice the difference of the earlier drawing (285 counts and 2.09 counts of error in a local run on commit b9545a3), which is why the row missed only after the redraw. Incomplete settling of the resistor after each swap was ruled out: a scratch deck of cuatick_resistor at tt settles from a 1 nA step with a 1.05 us time constant and is settled to the last digit 15 us later. The cause is not found yet, and the row is listed in signoff/pending.
+The run that showed the cause was a scratch copy of the testmode bench's first mismatch sample at tt from the CI run on commit f2ed351 (its extracted core and seed), with TEST and PHT driven by sources instead of the logic so that every ramp could be timed from the analog edges: normal mode to 240 us, phase A of test mode to 420 us, phase B to 600 us. A straight line fitted to each capacitor from 2 to 8 us after its release gave the ramp's effective start. In test mode both capacitors started at +0.125 and +0.118 mV, but in normal mode C1 started at −0.533 mV and C2 at −0.798 mV, and that difference made each normal-mode phase B ramp 19.1 ns shorter against phase A than in test mode: (TA − TB) − (t0 − t1) was 19.4 ns a ramp, 5.1 counts over 16 ramps (the counts read 4.29 with quantisation). The deficit built up in the first 100 ns after the release and decayed with a time constant of 20 to 27 ns, that of the other capacitor's discharge through S5 or S6 at tt (about 19 ns), which in normal mode starts at the same moment.
+
+Two scratch changes to the phase block, on the same sample, ruled out the switch timing and the comparator's kickback:
+
+1. A longer dead time between opening S3 and S5 and closing S1 (the delay inverters' length from 2 to 4 um) gave the same half periods and counts to the last printed digit, because the source's charge reaches C1 whatever the dead time.
+2. An ideal 150 ns delay on both discharge gates, which keeps the released capacitor grounded through its ramp switch while the comparator settles, left the A to B difference of the starts at 0.23 mV. It delayed the other capacitor's discharge by the same 150 ns, so the step still fell just after the release.
+
+The extracted netlist then showed 24.0 fF between C1 and C2, against 40.4 fF from each to ground. An extraction of the capacitor array alone split it: adjacent units of C1 and C2, eight pairs at 1.3 fF; the buses beside the units of the other net, 8.3 fF; and the topmetal2 crossing, 5.2 fF. When the idle capacitor falls from its end voltage to zero, the coupling pulls the ramping one down by Cc·V/C. The end voltages of the two phases differ by about twice the comparator's offset, so normal mode reads the offset as 2·Vos·(C − Cc)/I while test mode, whose idle capacitor stays at zero, reads 2·Vos·C/I. Cc/C = 24 fF/3.9 pF is the 0.6% gain error that was seen.
+
+The array now has a grounded topmetal1 line (2 um wide, 1.8 um from each plate) in every gap between a unit of C1 and one of C2, between each bus and its row (open where the stubs pass) and under each crossing wire, and a grounded topmetal2 line between the two crossing wires; the gaps beside the dummies and between the two inner units of a row, which join the same net, stay plain. An extraction of the array alone gives 1.32 fF between C1 and C2, and 67.2 fF from each to ground. The drawn core grows from 17,532 to 21,770 um2. With the shielded array, `signoff sim signoff/cuatick.toml testmode --corner tt --samples 3` at commit 8f328d3 read 0 counts at tt (−143 against −143.000) and 0.555, 0.097 and 0.725 counts on the three samples (−287 against −286.445, −277 against −276.903, 52 against 51.275). The samples draw different mismatch than before, because the extracted devices come in a new order. The scratch run that showed the cause, repeated on the new first sample (t0 − t1 = −1092.9 ns), read TA − TB 1.74 ns a ramp away from t0 − t1 (0.46 counts over 16 ramps, 0.16% of the difference), against 19.4 ns a ramp (0.78%) before; the normal-mode starts are now +0.49 and +0.54 mV, the charge of V1 and V2 handed to the released capacitor. DRC, LVS, the balance of V1 and V2 (0.052 fF at slow) and comparator_delay (0.992% at slow) still pass (signoff run of the drawn core's configuration at the same commit).

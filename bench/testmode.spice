@@ -35,16 +35,13 @@ stop when time > 196u
 tran 20n 1200u 0 40n
 let threshold = v(vdd)[0] / 2
 
-* normal-mode half periods, periods 3 and 4, all before TEST rises
+* normal-mode half periods, periods 3 and 4, from the run so far: a measure that
+* fails here means that period 4 did not end before TEST rose, and voids the run
 meas tran rise3 when v(clk)=$&threshold rise=3
 meas tran rise4 when v(clk)=$&threshold rise=4
 meas tran rise5 when v(clk)=$&threshold rise=5
 meas tran fall3 when v(clk)=$&threshold fall=3
 meas tran fall4 when v(clk)=$&threshold fall=4
-if rise5 gt 196u
-  echo "period 4 of normal mode did not end before TEST rose"
-  quit 1
-end
 let t1 = (fall3 + fall4 - rise3 - rise4) / 2
 let t0 = (rise5 - rise3) / 2 - t1
 let t0_us = t0 * 1e6

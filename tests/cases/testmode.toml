@@ -2,7 +2,7 @@ bench = "testmode"
 stimulus = "vdd vdd 0 {vdd}"
 tolerance = 0.0005
 
-# Periods 3 to 6 run from the third rising edge of CLK to the seventh, with other halves around them.
+# Periods 3 and 4 run from the third rising edge of CLK to the fifth, with other halves around them.
 # The frame itself is decoded by bench/testmode_counts.py and tested in tests/test_testmode_counts.py.
 
 [[case]]
@@ -26,38 +26,38 @@ delay_us = 2.0
 segments_us = [{repeat = 2, each = [16.0, 16.0]}, 16.0, {repeat = 4, each = [15.3, 15.2]}, {repeat = 4, each = [14.0, 14.0]}]
 
 [[case]]
-name = "seventh_rise_in_time"
-about = "CLK slow from the start, so the seventh rising edge comes at 318 us, just before TEST rises"
+name = "fifth_rise_in_time"
+about = "CLK slow from the start, so the fifth rising edge comes at 194 us, just before the run pauses at 196 us"
 expect = {t0_us = 23.0, t1_us = 22.0}
 
 [[case.wave]]
 node = "clk"
 delay_us = 2.0
-segments_us = [{repeat = 2, each = [27.2, 27.2]}, 27.2, {repeat = 4, each = [22.0, 23.0]}, {repeat = 4, each = [14.0, 14.0]}]
+segments_us = [{repeat = 2, each = [20.4, 20.4]}, 20.4, {repeat = 2, each = [22.0, 23.0]}, {repeat = 4, each = [14.0, 14.0]}]
 
 [[case]]
-name = "seventh_rise_late"
-about = "CLK slower still, so the seventh rising edge comes at 326 us, after TEST rises"
+name = "fifth_rise_late"
+about = "CLK slower still, so the fifth rising edge comes at 198 us, after the pause and TEST"
 fails = true
 figures = ["t0_us", "t1_us"]
-shows = "fewer than 7 periods"
+shows = "rise5.*failed"
 
 [[case.wave]]
 node = "clk"
 delay_us = 2.0
-segments_us = [{repeat = 2, each = [28.0, 28.0]}, 28.0, {repeat = 4, each = [22.5, 23.5]}, {repeat = 4, each = [14.0, 14.0]}]
+segments_us = [{repeat = 2, each = [21.2, 21.2]}, 21.2, {repeat = 2, each = [22.0, 23.0]}, {repeat = 4, each = [14.0, 14.0]}]
 
 [[case]]
-name = "six_rises"
-about = "CLK stops low after its sixth rising edge, so rise7 is never found"
+name = "four_rises"
+about = "CLK stops low after its fourth rising edge, so rise5 is never found"
 fails = true
 figures = ["t0_us", "t1_us"]
-shows = "rise7.*failed"
+shows = "rise5.*failed"
 
 [[case.wave]]
 node = "clk"
 delay_us = 2.0
-segments_us = [{repeat = 2, each = [16.0, 16.0]}, 16.0, {repeat = 3, each = [15.2, 15.3]}, 15.2, 900.0]
+segments_us = [{repeat = 2, each = [16.0, 16.0]}, 16.0, 15.2, 15.3, 15.2, 900.0]
 
 [[case]]
 name = "no_edges"

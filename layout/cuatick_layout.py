@@ -364,14 +364,13 @@ def draw_caps():
         for y1, y2 in ((-edge + 1.0, -row - 3.8), (-row + 3.8, row - 3.8), (row + 3.8, edge - 1.0)):
             ground_line([(x, y1), (x, y2)])
     # the lines between each bus and its row, open where the stubs pass
-    cuts = sorted([centres[1], centres[4]])
-    spans = [(left + 1.0, cuts[0] - 4.3), (cuts[0] + 4.3, cuts[1] - 4.3), (cuts[1] + 4.3, right - 1.0)]
+    spans = [(left + 1.0, centres[1] - 4.3), (centres[1] + 4.3, centres[4] - 4.3), (centres[4] + 4.3, right - 1.0)]
     for x1, x2 in spans:
         for sign in (1, -1):
             ground_line([(x1, screen * sign), (x2, screen * sign)])
 
     return block, {"C1": (centres[-1] + half + 10.0, bus), "C2": (centres[-1] + half + 10.0, -bus),
-                   "VSS": (centres[-1] + half + 2.0, 0.0), "east": centres[-1] + half + 10.0}
+                   "VSS": (centres[-1] + half + 2.0, 0.0)}
 
 
 # comparator
@@ -673,9 +672,8 @@ def draw_top():
     comparator, comparator_points = draw_comparator()
 
     # the other blocks follow the east end of the capacitor buses
-    shift = cap_points["east"] - 178.56
-    origin = {"caps": (0, 0), "switches": (182.0 + shift, 0), "sources": (200.0 + shift, 0),
-              "comparator": (233.0 + shift, 0)}
+    east = cap_points["C1"][0]
+    origin = {"caps": (0, 0), "switches": (east + 3.44, 0), "sources": (east + 21.44, 0), "comparator": (east + 54.44, 0)}
     top.place(caps, *origin["caps"])
     top.place(switches, *origin["switches"])
     top.place(sources, *origin["sources"])

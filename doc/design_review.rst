@@ -169,7 +169,7 @@ Findings on the first circuit and the revised plan
    * - R23
      - CI would overrun 30 minutes.
      - medium
-     - The power split, transients that end after their last edge (periods 4 and 5 in the period, tempco and supply benches), a comparator bench that no longer sweeps across the fold in dc, capacitance-only extraction, the test-mode runs started first, and the two configurations run side by side. CI took 1660 s on commit a0bb8aa.
+     - The power split, transients that end after their last edge (periods 4 and 5 in the period, tempco and supply benches), a comparator bench that no longer sweeps across the fold in dc, capacitance-only extraction, the test-mode runs started first, and the two configurations run side by side. CI took 1660 s on commit a0bb8aa. The testmode bench now pauses before TEST rises, takes periods 3 and 4, and runs on only until its frame must be out, so its longest run took 616 s instead of about 870 s, and CI took 1362 s on commit 2b5283a.
      - CI's time, which .ci/run prints
    * - R24
      - Offset, delay and current targets did not close together.

@@ -22,21 +22,21 @@ This follows *An RC Oscillator With Comparator Offset Cancellation* (A. Paidimar
 
 ## Results
 
-The figures below are those that `signoff run` printed when `.ci/run` ran on a fresh clone of commit a0bb8aa. Corner tt is typical at 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with wcs passives, and fast is ff at 1.32 V and 70 C with bcs passives. The timing core (comparator, source pair, switches and capacitors with the wires between them) ran as its drawn and extracted netlist in every row. The bias, the resistor and the phase block ran as schematics with floorplan wire loads on the nets between the blocks, which is why signoff calls the rows of the whole timer "met on the schematic". The margin is the distance from the worst figure to the limit.
+The figures below are those that `signoff run` printed when `.ci/run` ran on a fresh clone of commit 2b5283a. Corner tt is typical at 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with wcs passives, and fast is ff at 1.32 V and 70 C with bcs passives. The timing core (comparator, source pair, switches and capacitors with the wires between them) ran as its drawn and extracted netlist in every row. The bias, the resistor and the phase block ran as schematics with floorplan wire loads on the nets between the blocks, which is why signoff calls the rows of the whole timer "met on the schematic". The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | tt | slow | fast | Worst, margin | Status |
 |---|---|---|---|---|---|---|
-| frequency (kHz) | 29.49 to 36.04 at tt | 33.13 | | | 33.13, 2.91 below the maximum | met |
-| frequency at every corner (kHz) | 21.30 to 44.24 | 33.13 | 27.10 | 41.32 | 41.32 at fast, 2.92 | met |
-| duty cycle (%) | 45 to 55 at tt | 50.89 | | | 50.89, 4.11 | met |
-| drift over 0 C to 70 C (%) | at most 2 | 0.129 | 0.204 | 0.069 | 0.204 at slow, 1.80 | met |
-| change over 1.08 V to 1.32 V at 27 C (%) | at most 0.5 | 0.105 | 0.122 | 0.127 | 0.127 at fast, 0.37 | met |
-| period sigma/mean over 30 mismatch samples | at most 0.003 | 0.00140 | | | 0.00140, 0.0016 | met |
-| fourth period against the final one (%) | at most 1 | 1.3e-13 | 2.7e-4 | 3.3e-4 | 3.3e-4 at fast, 1.0 | met |
-| power, test logic in reset (nW) | at most 500 at tt | 455.7 | | | 455.7, 44.3 | met |
-| test-mode count error (counts) | at most 3 | 1.573 | 0.102 | 2.385 | 2.385 at fast, 0.615 | met |
-| test-mode count error on three mismatch samples (counts) | at most 3 | 4.288, 0.541, 3.657 | | | 4.288 on sample 1, 1.29 over | open |
-| comparator delay (% of the half period) | at most 1 | 0.888 | 0.996 | 0.792 | 0.996 at slow, 0.004 | met |
+| frequency (kHz) | 29.49 to 36.04 at tt | 33.15 | | | 33.15, 2.89 below the maximum | met |
+| frequency at every corner (kHz) | 21.30 to 44.24 | 33.15 | 27.11 | 41.35 | 41.35 at fast, 2.89 | met |
+| duty cycle (%) | 45 to 55 at tt | 50.90 | | | 50.90, 4.10 | met |
+| drift over 0 C to 70 C (%) | at most 2 | 0.128 | 0.204 | 0.069 | 0.204 at slow, 1.80 | met |
+| change over 1.08 V to 1.32 V at 27 C (%) | at most 0.5 | 0.104 | 0.121 | 0.127 | 0.127 at fast, 0.37 | met |
+| period sigma/mean over 30 mismatch samples | at most 0.003 | 0.00235 | | | 0.00235, 0.00065 | met |
+| fourth period against the final one (%) | at most 1 | 3.5e-14 | 2.7e-4 | 2.1e-4 | 2.7e-4 at slow, 1.0 | met |
+| power, test logic in reset (nW) | at most 500 at tt | 455.9 | | | 455.9, 44.1 | met |
+| test-mode count error (counts) | at most 3 | 0 | 0.684 | 0.501 | 0.684 at slow, 2.32 | met |
+| test-mode count error on three mismatch samples (counts) | at most 3 | 0.555, 0.097, 0.725 | | | 0.725 on sample 3, 2.28 | met |
+| comparator delay (% of the half period) | at most 1 | 0.885 | 0.992 | 0.788 | 0.992 at slow, 0.008 | met |
 | bias settling after EN (us) | at most 60 | 23.12 | 27.38 | 19.97 | 27.38 at slow, 32.6 | met |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 
@@ -45,12 +45,12 @@ The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same
 | Check or row | Limit | Figure | Status |
 |---|---|---|---|
 | DRC, LVS | zero errors, match | 0, match | met |
-| comparator delay, extracted core (% of the half period) | at most 1 | 0.888, 0.996, 0.792 (tt, slow, fast) | met |
-| V1 against V2 capacitance, mirrored switch states (fF) | at most 0.2 | 0.030, 0.064, 0.040 (tt, slow, fast) | met |
-| comparator offset sigma, 30 samples at tt (mV) | at most 6 | 11.03 | open |
+| comparator delay, extracted core (% of the half period) | at most 1 | 0.885, 0.992, 0.788 (tt, slow, fast) | met |
+| V1 against V2 capacitance, mirrored switch states (fF) | at most 0.2 | 0.030, 0.052, 0.032 (tt, slow, fast) | met |
+| comparator offset sigma, 30 samples at tt (mV) | at most 6 | 10.07 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-The comparator offset over 200 samples (make comparator-mc) has a sigma of 10.5 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1660 s on this machine's 8 cores. A second CI run on commit f2ed351, whose changes leave every figure the same, printed the same figures and took 1778 s, so CI is close to its 30-minute budget. The model, its Allan deviation, the logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the two open rows above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
+The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1362 s on this machine's 8 cores. The commits after 2b5283a change only the layout script's arithmetic (the GDS is the same, by KLayout's LayoutDiff), the fault patch's hunk header and the documents. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF; the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values; period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The model, its Allan deviation, the logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
 
 ## Use
 

@@ -9,6 +9,8 @@ One comparator, two matched 50 nA current sources and two 3.8 pF capacitors shar
 
 This follows *An RC Oscillator With Comparator Offset Cancellation* (A. Paidimarri et al., IEEE Journal of Solid-State Circuits, vol. 51, no. 8, 2016), Section II.
 
+The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and the characteristics with their curves.
+
 ## Block diagram
 
     EN ──► bias ──PBIAS,PCAS──► sources ──I1──► V1 ──┬──────────► comparator(+) ──COMP──► phase ──► CLK

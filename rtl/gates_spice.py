@@ -23,8 +23,13 @@ def node_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "_").replace("]", ""))
 
 
-def convert(netlist, top, subckt, library):
+def convert(netlist, top, subckt, library, order=None):
     module = netlist["modules"][top]
+    ports = list(module["ports"])
+    if order:
+        if sorted(order) != sorted(ports):
+            raise ValueError(f"ports {' '.join(order)} do not match the netlist's {' '.join(ports)}")
+        ports = order
 
     # net names: ports first, then other named wires
     names = {}
@@ -47,7 +52,7 @@ def convert(netlist, top, subckt, library):
             raise ValueError("constant left in the netlist; map it to a tie cell")
         return names.setdefault(bit, f"n{bit}")
 
-    lines = [f".subckt {subckt} {' '.join(SUPPLIES + list(module['ports']))}"]
+    lines = [f".subckt {subckt} {' '.join(SUPPLIES + ports)}"]
     for index, (name, cell) in enumerate(module["cells"].items(), start=1):
         kind = cell["type"]
         if kind not in library:
@@ -74,6 +79,7 @@ def main():
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="cuatick_test")
     parser.add_argument("--subckt", default="cuatick_test_gates")
+    parser.add_argument("--ports", help="the subcircuit's port order, comma-separated (default: the netlist's)")
     parser.add_argument("--library", default=os.path.join(
         os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"))
     arguments = parser.parse_args()
@@ -81,7 +87,8 @@ def main():
     with open(arguments.netlist) as source:
         netlist = json.load(source)
     try:
-        lines, cells = convert(netlist, arguments.top, arguments.subckt, cell_ports(arguments.library))
+        lines, cells = convert(netlist, arguments.top, arguments.subckt, cell_ports(arguments.library),
+                               arguments.ports.split(",") if arguments.ports else None)
     except (KeyError, ValueError) as error:
         sys.exit(f"gates_spice: {error}")
 

@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all logic layout picture measures sim modes comparator-mc crossings test clean
+.PHONY: all logic flow layout picture measures sim modes comparator-mc crossings test clean
 
 all: logic
 
@@ -14,6 +14,22 @@ build/logic/cuatick_test_gates.spice: rtl/cuatick_test.sv rtl/synth.ys rtl/gates
 build/logic/cuatick_test.vvp: rtl/cuatick_test.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# place and route of the test logic, and its routed netlist as SPICE for the power bench
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/cuatick_test/base
+STANDARD_CELLS_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+flow: build/flow/cuatick_test_routed.spice
+
+# The stock flow's own steps do not follow a change of its configuration, so every run starts afresh.
+$(FLOW_RESULTS)/6_final.odb: rtl/cuatick_test.sv flow/run.sh flow/config.mk flow/cuatick_test.sdc flow/make_tracks.tcl flow/fastroute.tcl
+	rm -rf build/flow
+	mkdir -p build/flow
+	sh flow/run.sh finish > build/flow/flow.log 2>&1 || { tail -n 40 build/flow/flow.log; exit 1; }
+
+build/flow/cuatick_test_routed.spice: $(FLOW_RESULTS)/6_final.odb rtl/gates_spice.py
+	yosys -q -p "read_liberty -lib $(STANDARD_CELLS_TYP); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -check -top cuatick_test; check -assert; write_json build/flow/cuatick_test_routed.json"
+	python3 rtl/gates_spice.py build/flow/cuatick_test_routed.json $@ --subckt cuatick_test_routed --ports clk,en,test,trip,pht,sdo,sync
 
 # drawn in under a second, so always redrawn
 layout:
@@ -45,7 +61,7 @@ measures:
 	python3 tests/measures.py
 
 # The drawn core's configuration runs beside the main one on a few cores, and its report follows.
-test: logic layout measures
+test: logic layout flow measures
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) run signoff/cuatick_timing.toml -j 3 > build/cuatick_timing.log 2>&1 & timing=$$!; \
 	$(SIGNOFF) run signoff/cuatick.toml -j 8 || status=1; \

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Average power with the test logic in reset: the timer and the logic run as two transients and are summed.
 
-The 213 logic cells make every time point of a transient about 85 ms, and their inputs are static in
-normal mode, so the logic gets a short transient of its own instead of sharing the timer's."""
+The logic is the routed netlist from the flow (build/flow). Its cells slow every time point of a transient,
+and their inputs are static in normal mode, so the logic gets a short transient of its own instead of sharing the timer's."""
 
 import os
 import re

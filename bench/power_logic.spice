@@ -1,5 +1,5 @@
 cuatick test logic leakage in reset
-.include ../build/logic/cuatick_test_gates.spice
+.include ../build/flow/cuatick_test_routed.spice
 
 .param vdd=1.2
 vdd_logic vdd_logic 0 {vdd}
@@ -14,7 +14,7 @@ rtclk tclk_source tclk 1k
 vtrip trip_source 0 0
 rtrip trip_source trip 1k
 
-xlogic vdd_logic 0 tclk en test trip pht_logic sdo sync cuatick_test_gates
+xlogic vdd_logic 0 tclk en test trip pht_logic sdo sync cuatick_test_routed
 xphtbuffer pht pht_logic vdd_logic 0 sg13g2_buf_1
 * phase block gates and wire on PHT, pins on SDO and SYNC
 cpht pht 0 10f

@@ -12,6 +12,10 @@ export SDC_FILE = $(flow_dir)/cuatick_test.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
+# synthesis
+# The period is long, so area mapping costs no slack and gives fewer cells to leak.
+export ABC_AREA = 1
+
 # floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

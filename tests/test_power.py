@@ -59,9 +59,9 @@ class Compose(unittest.TestCase):
         self.assertEqual(lines[-2:], [".param vdd=1.08", ".end"])
         self.assertLess(lines.index(".param vdd=1.2"), lines.index(".param vdd=1.08"))
 
-    def test_logic_gates_by_absolute_path(self):
+    def test_routed_logic_by_absolute_path(self):
         text = power.compose(power.DECKS["logic_nw"], "h", "n", "1.2")
-        self.assertIn(f".include {ROOT / 'build' / 'logic' / 'cuatick_test_gates.spice'}\n", text)
+        self.assertIn(f".include {ROOT / 'build' / 'flow' / 'cuatick_test_routed.spice'}\n", text)
 
 
 class Main(Scratch):

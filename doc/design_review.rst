@@ -38,8 +38,8 @@ Findings on the plan
    * - R5
      - The test logic's leakage was missing from the power budget, and a bench running the logic in d_cosim cannot see it.
      - high
-     - The logic is budgeted at 48 nW. The power bench includes the logic synthesised to the kit's cells, held in reset with TCLK idle. The flow must place fill cells only.
-     - power bench (row power_typ). The flow is not built yet and is listed as pending.
+     - The logic is budgeted at 48 nW. The power bench includes the routed netlist from the flow, held in reset with TCLK idle, and the flow places sg13g2_fill cells only. The routed logic (272 cells) read 47.9 nW at tt in `signoff sim` at commit 4a671c1.
+     - power bench (row power_typ)
    * - R6
      - A nanoamp reference settling in about 55 us at tt takes 83 to 100 us at the slow corner, against the 60 us row.
      - medium

@@ -50,15 +50,25 @@ The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same
 | comparator offset sigma, 30 samples at tt (mV) | at most 6 | 10.07 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1362 s on this machine's 8 cores. The commits after 2b5283a change only the layout script's arithmetic (the GDS is the same, by KLayout's LayoutDiff), the fault patch's hunk header and the documents. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF; the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values; period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The model, its Allan deviation, the logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
+The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1362 s on this machine's 8 cores. The commits after 2b5283a change only the layout script's arithmetic (the GDS is the same, by KLayout's LayoutDiff), the fault patch's hunk header and the documents. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF; the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values; period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The model, its Allan deviation, the second circuit fault and the datasheet are not built yet. They, the open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
+
+The place-and-route flow of the test logic was added after that CI run, and no CI run has judged it yet. `signoff sim signoff/cuatick.toml flow` at commit 4a671c1 printed the figures below, and `signoff sim signoff/cuatick.toml power --corner tt --samples 0` at the same commit read 464.7 nW with the routed logic (47.9 nW of it), against 455.9 nW with the synthesised logic above.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| worst setup or hold slack at slow, 5% derate (ns) | at least 0 | 0.3935 (hold; setup 47.61) | met |
+| worst setup or hold slack at fast, 5% derate (ns) | at least 0 | 0.1334 (hold; setup 48.22) | met |
+| route DRC, KLayout DRC, antenna, unrouted and placement errors | 0 | 0 | met |
 
 ## Use
 
-`make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic and the drawn timing core, runs the tests of the benches' own measurements, and then runs `signoff run` on both configurations in signoff/: cuatick.toml for the whole timer and cuatick_timing.toml for the drawn core alone. `make test` is the project's test command, and `.ci/run` calls it and prints how long it took.
+`make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic, places and routes it (`make flow`), draws the timing core, runs the tests of the benches' own measurements, and then runs `signoff run` on both configurations in signoff/: cuatick.toml for the whole timer and cuatick_timing.toml for the drawn core alone. `make test` is the project's test command, and `.ci/run` calls it and prints how long it took.
+
+`make flow` runs the kit's stock OpenROAD-flow-scripts flow (`FLOW_HOME`, platform ihp-sg13g2) on the test logic into build/flow, about a minute on three cores, and converts the routed netlist to SPICE for the power bench.
 
 Three targets are run by hand and are not part of CI. `make modes` runs the mode changes (the supply rising with EN high at every corner, EN dropped in each phase, TEST raised and dropped in both phases of a frame, and TEST high with TCLK idle). `make crossings` runs the bias, comparator and period benches at the four crossings of the specification's ranges listed in doc/crossings.md. `make comparator-mc` runs the comparator's trip search on 200 mismatch samples of the drawn core.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with XSPICE d_cosim and Icarus), Icarus Verilog, Yosys, KLayout with its Python (`PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with XSPICE d_cosim and Icarus), Icarus Verilog, Yosys, KLayout with its Python (`PYTHON_EXE`), the IHP SG13G2 kit under `PDK_ROOT`, and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
 
 ## Pins
 
@@ -79,8 +89,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | spice/ | one subcircuit a file: cuatick_bias (PBIAS and PCAS for the sources, PBIASC for the comparator), cuatick_sources, cuatick_switches, cuatick_resistor, cuatick_caps, cuatick_comparator, cuatick_phase, the drawn core cuatick_timing and the analog top level cuatick_core |
 | layout/ | the KLayout script that draws cuatick_timing (`make layout`, into build/gds) and the script of its picture (`make picture`) |
+| flow/ | the stock flow's configuration for the test logic: config.mk, the SDC (TCLK at 61.035 ns, 5% derate), the tracks and routing adjustment, and run.sh, which `make flow` calls |
 | rtl/ | the test logic (cuatick_test.sv), its Yosys script and the converter that writes the gate netlist as a SPICE subcircuit |
-| bench/ | ngspice testbenches, the mode-change decks (bench/modes), the configuration of the runs outside CI (outside_ci.toml), the Icarus testbenches of the logic and the decoder of the test-mode frame |
+| bench/ | ngspice testbenches, the mode-change decks (bench/modes), the configuration of the runs outside CI (outside_ci.toml), the Icarus testbenches of the logic, the decoder of the test-mode frame and the flow bench (bench/flow), which times and checks the routed logic |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | tests of the benches' measurements (tests/cases) and the planted faults (tests/faults) |
 | doc/ | design review, design notes, the crossings and the picture of the drawn core |

@@ -168,3 +168,19 @@ Two scratch changes to the phase block, on the same sample, ruled out the switch
 The extracted netlist then showed 24.0 fF between C1 and C2, against 40.4 fF from each to ground. An extraction of the capacitor array alone split it: adjacent units of C1 and C2, eight pairs at 1.3 fF; the buses beside the units of the other net, 8.3 fF; and the topmetal2 crossing, 5.2 fF. When the idle capacitor falls from its end voltage to zero, the coupling pulls the ramping one down by Cc·V/C. The end voltages of the two phases differ by about twice the comparator's offset, so normal mode reads the offset as 2·Vos·(C − Cc)/I while test mode, whose idle capacitor stays at zero, reads 2·Vos·C/I. Cc/C = 24 fF/3.9 pF is the 0.6% gain error that was seen.
 
 The array now has a grounded topmetal1 line (2 um wide, 1.8 um from each plate) in every gap between a unit of C1 and one of C2, between each bus and its row (open where the stubs pass) and under each crossing wire, and a grounded topmetal2 line between the two crossing wires; the gaps beside the dummies and between the two inner units of a row, which join the same net, stay plain. An extraction of the array alone gives 1.32 fF between C1 and C2, and 67.2 fF from each to ground. The drawn core grows from 17,532 to 21,770 um2. With the shielded array, `signoff sim signoff/cuatick.toml testmode --corner tt --samples 3` at commit 8f328d3 read 0 counts at tt (−143 against −143.000) and 0.555, 0.097 and 0.725 counts on the three samples (−287 against −286.445, −277 against −276.903, 52 against 51.275). The samples draw different mismatch than before, because the extracted devices come in a new order. The scratch run that showed the cause, repeated on the new first sample (t0 − t1 = −1092.9 ns), read TA − TB 1.74 ns a ramp away from t0 − t1 (0.46 counts over 16 ramps, 0.16% of the difference), against 19.4 ns a ramp (0.78%) before; the normal-mode starts are now +0.49 and +0.54 mV, the charge of V1 and V2 handed to the released capacitor. DRC, LVS, the balance of V1 and V2 (0.052 fF at slow) and comparator_delay (0.992% at slow) still pass (signoff run of the drawn core's configuration at the same commit).
+
+## Flow: TRIP synchroniser left unconstrained
+
+The first SDC of the logic flow gave EN, TEST and TRIP a maximum delay of one TCLK period and no input delay. OpenSTA starts a path at a port only when the port has an arrival, so on the routed layout check_setup reported the three inputs as missing input delays and trip_sync[0]/D as an unconstrained endpoint (first run of bench/flow/timing.tcl at the slow corner). The three inputs now have an input delay of 0 against TCLK, which the maximum delay then replaces for setup, and their hold checks are false paths. check_setup is clean at both corners, and the flow bench fails whenever it is not.
+
+## Flow: global density rules on a small block
+
+The stock flow's own KLayout check (`make drc` of OpenROAD-flow-scripts, the platform's minimal deck) found 15 errors on the first routed block, and every one was a global density rule: Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the metal fill densities. With the flow's metal fill (USE_FILL = 1) 12 were still there, because the die is 135 um square and the rules judge the density of a whole chip. Those rules are met by the chip's own fill, so the flow bench runs the platform's maximal deck with densityRules=false. It found no error on the routed block, and the rest of the deck still applies in full.
+
+## Flow: logic leakage after routing
+
+The power bench's logic part first read 54.7 nW on the routed netlist, against 39.1 nW on the 213 cells of rtl/synth.ys, and the whole timer read 471.5 nW (`signoff sim signoff/cuatick.toml power --corner tt --samples 0` on the working tree before commit 55201bd). The stock flow's synthesis had mapped for speed into 274 cells, and routing brought 304: port buffers, buffers that split the reset's fanout under the library's limit of 8, the clock tree with seven dummy loads, and three hold delay cells. Area mapping (ABC_AREA = 1) costs no slack at a 61 ns period and gives 272 routed cells. The same command at commit 4a671c1 reads 47.9 nW for the logic and 464.7 nW in all.
+
+## Flow: fanout count crashed OpenSTA
+
+In a fresh OpenROAD session that had read the routed database, Liberty, the SDC and the extracted parasitics, `sta::max_fanout_violation_count` stopped with signal 11 inside sta::CheckFanouts. The flow bench counts slew, capacitance and fanout violations from `report_check_types -violators` instead.

@@ -81,7 +81,7 @@ def checks(folder):
 
 
 def route_drc():
-    # the router's own report: empty when it ended clean, missing when it never ran
+    # the router's own report, which is empty when it ended clean
     report = REPORTS / "5_route_drc.rpt"
     if not report.is_file():
         raise Broken(f"no route DRC report at {report}")

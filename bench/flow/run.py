@@ -23,7 +23,6 @@ CORNERS = {
     "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.89),
 }
 
-# The global density rules are met by the chip's own fill, which a block of this size cannot reach alone.
 DRC_DECK = "drc/sg13g2_maximal.lydrc"
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
 
@@ -91,6 +90,8 @@ def route_drc():
 def layout_drc(platform, folder):
     report = folder / "drc.lyrdb"
     report.unlink(missing_ok=True)
+
+    # The global density rules are left to the chip's own fill, which a block of this size cannot meet alone.
     log = run("drc", ["klayout", "-zz", "-r", str(platform / DRC_DECK), "-rd", f"in_gds={RESULTS / '6_final.gds'}",
                       "-rd", f"report_file={report}", "-rd", "densityRules=false", "-rd", "threads=1"], folder)
     printed = re.findall(r"(?m)^Number of DRC errors: (\d+)", log)

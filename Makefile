@@ -5,11 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 all: logic
 
-logic: build/logic/cuatick_test_gates.spice build/logic/cuatick_test.vvp
-
-build/logic/cuatick_test_gates.spice: rtl/cuatick_test.sv rtl/synth.ys rtl/gates_spice.py
-	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/synth.log rtl/synth.ys
+logic: build/logic/cuatick_test.vvp
 
 build/logic/cuatick_test.vvp: rtl/cuatick_test.sv
 	mkdir -p build/logic

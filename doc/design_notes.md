@@ -179,7 +179,7 @@ The stock flow's own KLayout check (`make drc` of OpenROAD-flow-scripts, the pla
 
 ## Flow: logic leakage after routing
 
-The power bench's logic part first read 54.7 nW on the routed netlist, against 39.1 nW on the 213 cells of rtl/synth.ys, and the whole timer read 471.5 nW (`signoff sim signoff/cuatick.toml power --corner tt --samples 0` on the working tree before commit 55201bd). The stock flow's synthesis had mapped for speed into 274 cells, and routing brought 304: port buffers, buffers that split the reset's fanout under the library's limit of 8, the clock tree with seven dummy loads, and three hold delay cells. Area mapping (ABC_AREA = 1) costs no slack at a 61 ns period and gives 272 routed cells. The same command at commit 4a671c1 reads 47.9 nW for the logic and 464.7 nW in all.
+The power bench's logic part first read 54.7 nW on the routed netlist, against 39.1 nW on the 213 cells of the earlier synthesis-only netlist (rtl/synth.ys, removed once the power bench took the routed netlist), and the whole timer read 471.5 nW (`signoff sim signoff/cuatick.toml power --corner tt --samples 0` on the working tree before commit 55201bd). The stock flow's synthesis had mapped for speed into 274 cells, and routing brought 304: port buffers, buffers that split the reset's fanout under the library's limit of 8, the clock tree with seven dummy loads, and three hold delay cells. Area mapping (ABC_AREA = 1) costs no slack at a 61 ns period and gives 272 routed cells. The same command at commit 4a671c1 reads 47.9 nW for the logic and 464.7 nW in all.
 
 ## Flow: fanout count crashed OpenSTA
 

@@ -59,6 +59,9 @@ echo "cycle4_error_pct = $&cycle4_error_pct"
 echo "ramp4_us = $&ramp4_us"
 echo "ramp12_us = $&ramp12_us"
 echo "i4_error_pct = $&i4_error_pct"
+
+* for the datasheet's start-up curve
+wrdata startup_wave.txt v(clk) v(xcore.v1)
 .endc
 
 .end

@@ -92,6 +92,32 @@ def mismatch(run, label):
     finish(figure, OUT / "mismatch_histograms.png", f"{len(folders)} mismatch samples at tt, {label}")
 
 
+def startup(run, label):
+    figure, (wave, error) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        data = np.loadtxt(run / "startup" / corner / "startup_wave.txt")
+        time, clock, ramp = data[:, 0], data[:, 1], data[:, 3]
+        high = clock > clock.max() / 2
+        falls = time[1:][high[:-1] & ~high[1:]]
+        if len(falls) < 13:
+            raise ValueError(f"startup {corner}: {len(falls)} falling CLK edges, not 13")
+        periods = np.diff(falls)
+        error.semilogy(np.arange(2, len(falls)), 100 * np.abs(periods[:-1] / periods[-1] - 1), "o-", label=corner)
+        if corner == "tt":
+            early = time < 140e-6
+            wave.plot(time[early] * 1e6, ramp[early] * 1e3, label="V1")
+            wave.plot(time[early] * 1e6, clock[early] / clock.max() * 250, label="CLK (scaled)")
+    wave.set_xlabel("time (us), EN rises at 20 us")
+    wave.set_ylabel("V1 (mV)")
+    wave.set_title("tt", fontsize=9)
+    wave.legend(fontsize=8)
+    error.set_xlabel("cycle after EN")
+    error.set_ylabel("period against the last (%)")
+    error.grid(alpha=0.3)
+    error.legend(fontsize=8)
+    finish(figure, OUT / "startup.png", label)
+
+
 def main():
     if len(sys.argv) != 3:
         print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
@@ -102,6 +128,7 @@ def main():
         temperature(run, label)
         supply(run, label)
         mismatch(run, label)
+        startup(run, label)
     except (OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

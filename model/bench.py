@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""The model bench: block simulations at the corner, the model from their parameters, and the whole timer."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cuatick_model as model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?\s*$|no such vector"
+                     r"|no such variable|measure .* failed", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# phase 1 is phase 0 with V1 and V2, and the switches, swapped in pairs
+MIRROR = {"v1": "v2", "v2": "v1", "s1": "s2", "s2": "s1", "s3": "s4", "s4": "s3", "s5": "s6", "s6": "s5"}
+
+# COMP's edge, read from the comparator run and handed to the swap run
+COMP_EDGE = """let edge_lo = v(vdd)[0] * 0.1
+let edge_hi = v(vdd)[0] * 0.9
+meas tran edge_a0 when v(comp)=$&edge_lo rise=1 from=$&from_a
+meas tran edge_a1 when v(comp)=$&edge_hi rise=1 from=$&from_a
+meas tran edge_b0 when v(comp)=$&edge_hi fall=1 from=$&from_b
+meas tran edge_b1 when v(comp)=$&edge_lo fall=1 from=$&from_b
+let comp_rise_ns = (edge_a1 - edge_a0) * 1e9 / 0.8
+let comp_fall_ns = (edge_b1 - edge_b0) * 1e9 / 0.8
+print comp_rise_ns comp_fall_ns
+"""
+
+
+class Failed(Exception):
+    pass
+
+
+def compose(deck, header, netlist, params, mirror=False):
+    """The deck with signoff's models and cells in place of its own includes, and the bench's parameters last."""
+    text = deck.read_text().split("\n")
+    lines = [text[0], f".include {header}", f".include {netlist}"]
+    for line in text[1:]:
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".include" and words[1].endswith("cuatick_core.spice"):
+            core = (ROOT / "spice" / "cuatick_core.spice").read_text().split("\n")
+            lines += [entry for entry in core if not entry.lower().startswith(".include")]
+        elif word == ".include" and "/spice/" in words[1]:
+            continue
+        elif word == ".include":
+            lines.append(f".include {(deck.parent / words[1]).resolve()}")
+        elif word == ".end":
+            continue
+        elif mirror and word == "xdut":
+            lines.append(" ".join(MIRROR.get(name, name) for name in words))
+        elif word == "print" and words[1:2] == ["offset_mv"]:
+            lines += [COMP_EDGE, line]
+        else:
+            lines.append(line)
+    lines += [f".param {name}={value}" for name, value in params.items()] + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start(name, text, folder):
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    return name, process, time.time()
+
+
+def finish(run, folder, seconds):
+    name, process, begun = run
+    code = process.wait()
+    seconds[name] = time.time() - begun
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if code or TROUBLE.search(log):
+        raise Failed(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+def simulate(name, text, folder, seconds):
+    return finish(start(name, text, folder), folder, seconds)
+
+
+def figure(log, name, run):
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})", log)
+    if len(values) != 1:
+        raise Failed(f"{run}: {name} printed {len(values)} times")
+    return float(values[0])
+
+
+def columns(path, count):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != count:
+        raise Failed(f"{path.name}: unexpected columns")
+    return data
+
+
+def statics(log, folder, suffix):
+    """Threshold, ramp current, leakage and capacitance of one phase."""
+    found = re.findall(rf"(?m)^threshold ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", log)
+    if len(found) != 1:
+        raise Failed(f"statics{suffix}: no threshold line")
+    rt, hold, current = (float(value) for value in found[0])
+    closed = columns(folder / f"closed{suffix}.txt", 2)
+    opened = columns(folder / f"open{suffix}.txt", 2)
+    caps = {state: np.array([[float(level), float(value)] for level, value in
+                             re.findall(rf"(?m)^{state} ({NUMBER}) ({NUMBER})\s*$", log)]) for state in ("closed", "open")}
+    if len(caps["closed"]) != 6 or len(caps["open"]) != 6:
+        raise Failed(f"statics{suffix}: capacitance points missing")
+    ramp = model.Ramp(volts=opened[:, 0], source=opened[:, 1], leakage=opened[:, 1] - closed[:, 1],
+                      cap_volts=caps["open"][:, 0], node=caps["open"][:, 1],
+                      capacitor=caps["closed"][:, 1] - caps["open"][:, 1])
+    return {"resistor": rt / current, "hold_current": current, "hold_switch": (hold - rt) / current, "ramp": ramp}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"]
+        kit = Path(os.environ["PDK_ROOT"])
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 1
+    models = kit / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {models / name}" for name in OSDI)]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    seconds = {}
+    timer = None
+
+    try:
+        # the whole timer runs beside the blocks, on a second core
+        timer = start("period", compose(ROOT / "bench/period.spice", header, netlist, {"vdd": vdd}), folder)
+
+        # blocks
+        deck = ROOT / "model/statics.spice"
+        log0 = simulate("statics0", compose(deck, header, netlist, {"vdd": vdd}).replace(" closed.txt", " closed0.txt")
+                        .replace(" open.txt", " open0.txt"), folder, seconds)
+        log1 = simulate("statics1", compose(deck, header, netlist, {"vdd": vdd}, mirror=True)
+                        .replace(" closed.txt", " closed1.txt").replace(" open.txt", " open1.txt"), folder, seconds)
+        side0, side1 = statics(log0, folder, "0"), statics(log1, folder, "1")
+        comparator = simulate("comparator", compose(ROOT / "bench/comparator.spice", header, netlist, {"vdd": vdd}),
+                              folder, seconds)
+        offset = figure(comparator, "offset_mv", "comparator") * 1e-3
+        delay_rise = figure(comparator, "delay_rise_ns", "comparator") * 1e-9
+        delay_fall = figure(comparator, "delay_fall_ns", "comparator") * 1e-9
+        edge = (figure(comparator, "comp_rise_ns", "comparator") + figure(comparator, "comp_fall_ns", "comparator")) / 2
+
+        # S1 and S3 are the same stack at the same voltage and current at a decision, as are S2 and S4
+        phase0 = model.Side(ramp=side0["ramp"], hold_current=side0["hold_current"], resistor=side0["resistor"],
+                            hold_switch=side0["hold_switch"], ramp_switch=side1["hold_switch"], offset=offset,
+                            comparator_delay=delay_rise, phase_delay=0.0, drive_delay=0.0)
+        phase1 = model.Side(ramp=side1["ramp"], hold_current=side1["hold_current"], resistor=side1["resistor"],
+                            hold_switch=side1["hold_switch"], ramp_switch=side0["hold_switch"], offset=-offset,
+                            comparator_delay=delay_fall, phase_delay=0.0, drive_delay=0.0)
+
+        # The swap run starts in phase 1 with C2 empty. Each COMP edge is placed where the comparator
+        # decides, so its kick lands on the old ramp node as it does in the loop.
+        fall = phase1.ramp.time(0.0, phase1.threshold) + delay_fall
+        rise = fall + phase0.ramp_time + delay_rise
+        swap = simulate("swap", compose(ROOT / "model/swap.spice", header, netlist,
+                                        {"vdd": vdd, "t_fall": f"{fall:.6e}", "t_rise": f"{rise:.6e}",
+                                         "edge": f"{edge:.3f}n"}), folder, seconds)
+        for side, comp, gate, sample, volts in ((phase0, "comp_fall", "gate_a", "sample_a", "v1_sample"),
+                                               (phase1, "comp_rise", "gate_b", "sample_b", "v2_sample")):
+            began = model.effective_start(side.ramp, side.start, figure(swap, sample, "swap"), figure(swap, volts, "swap"))
+            side.phase_delay = figure(swap, gate, "swap") - figure(swap, comp, "swap")
+            side.drive_delay = began - figure(swap, gate, "swap")
+
+        log = finish(timer, folder, seconds)
+        period_us = figure(log, "period_us", "period")
+        t0_us = figure(log, "t0_us", "period")
+    except (OSError, ValueError, Failed) as error:
+        if timer and timer[1].poll() is None:
+            timer[1].kill()
+            timer[1].wait()
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    predicted = model.period(phase0, phase1) * 1e6
+    lines = {
+        "resistor_mohm": (phase0.resistor + phase1.resistor) / 2e6,
+        "i1_na": phase0.ramp.current(0.1) * 1e9, "i2_na": phase1.ramp.current(0.1) * 1e9,
+        "c1_pf": float(phase0.ramp.capacitor.mean()) * 1e12, "c2_pf": float(phase1.ramp.capacitor.mean()) * 1e12,
+        "v1_node_ff": float(phase0.ramp.node.mean()) * 1e15, "v2_node_ff": float(phase1.ramp.node.mean()) * 1e15,
+        "leakage_pa": float(np.interp(phase0.threshold, phase0.ramp.volts, phase0.ramp.leakage)) * 1e12,
+        "switch_s3_kohm": phase1.hold_switch / 1e3, "switch_s4_kohm": phase0.hold_switch / 1e3,
+        "offset_mv": offset * 1e3,
+        "delay_rise_ns": delay_rise * 1e9, "delay_fall_ns": delay_fall * 1e9,
+        "phase_delay_0_ns": phase0.phase_delay * 1e9, "phase_delay_1_ns": phase1.phase_delay * 1e9,
+        "drive_delay_0_ns": phase0.drive_delay * 1e9, "drive_delay_1_ns": phase1.drive_delay * 1e9,
+        "threshold_0_mv": phase0.threshold * 1e3, "threshold_1_mv": phase1.threshold * 1e3,
+        **{name: value for name, value in model.first_order(phase0, phase1).items()},
+        "model_t0_us": phase0.half_period * 1e6, "model_t1_us": phase1.half_period * 1e6,
+        "model_period_us": predicted,
+        "timer_t0_us": t0_us, "timer_period_us": period_us,
+        "period_error_pct": abs(predicted - period_us) / period_us * 100,
+    }
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in seconds.items():
+        print(f"{name}_run_s = {value:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+cuatick model parameters in phase 0: R, I1, I2, the switch resistance and leakage, the ramp capacitance
+.include ../spice/cuatick_bias.spice
+.include ../spice/cuatick_resistor.spice
+.include ../spice/cuatick_timing.spice
+
+.param vdd=1.2
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+xbias vdd 0 en pbias pcas pbiasc cuatick_bias
+vsense rt rt_resistor 0
+xresistor rt_resistor 0 cuatick_resistor
+xdut vdd 0 en pbias pcas pbiasc rt s1 s2 s3 s4 s5 s6 comp v1 v2 cuatick_timing
+
+* floorplan wire loads of the nets that leave the core
+cw_rt rt 0 40f
+cw_pbias pbias 0 30f
+cw_pcas pcas 0 30f
+cw_pbiasc pbiasc 0 30f
+cw_comp comp 0 5f
+
+* phase block input on COMP
+xload_n load comp 0 0 sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xload_p load comp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* static switch gates through 1 kOhm, phase 0 to start with
+vg1 g1 0 {vdd}
+vg2 g2 0 0
+vg3 g3 0 0
+vg4 g4 0 {vdd}
+vg5 g5 0 0
+vg6 g6 0 {vdd}
+rg1 g1 s1 1k
+rg2 g2 s2 1k
+rg3 g3 s3 1k
+rg4 g4 s4 1k
+rg5 g5 s5 1k
+rg6 g6 s6 1k
+
+* V1 is held by a source while V2 holds its threshold through S4 and the resistor
+* The bench mirrors the core's ports (V1 and V2, S1 to S6 in pairs) for phase 1.
+vf1 v1 0 dc 0.1 ac 1
+
+.nodeset v(pbias)={vdd-0.55} v(pbiasc)={vdd-0.40} v(xbias.nbias)=0.22
+
+.control
+set num_threads=1
+option itl1=500 itl2=5000
+
+* threshold node
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let v_rt = v(rt)
+let v_hold = v(v2)
+let i_hold = i(vsense)
+echo "threshold $&v_rt $&v_hold $&i_hold"
+
+* ramp current with S1 closed and open
+dc vf1 0 0.3 0.01
+let ramp_volts = v(v1)
+let ramp_closed = i(vf1)
+wrdata closed.txt ramp_closed
+alter vg1 dc = 0
+dc vf1 0 0.3 0.01
+let ramp_open = i(vf1)
+wrdata open.txt ramp_open
+
+* ramp capacitance with S1 closed, and the node alone with S1 open
+foreach level 0 0.05 0.1 0.15 0.2 0.25
+  alter vf1 dc = $level
+  alter vg1 dc = 0
+  ac lin 1 10k 10k
+  let c_open = -imag(i(vf1)) / (2 * pi * 10k)
+  echo "open $level $&c_open"
+  alter vg1 dc = $supply
+  ac lin 1 10k 10k
+  let c_closed = -imag(i(vf1)) / (2 * pi * 10k)
+  echo "closed $level $&c_closed"
+end
+.endc
+
+.end

@@ -101,6 +101,15 @@ def columns(path, count):
     return data
 
 
+def charging(ramps, begin, end, levels, steady):
+    """Capacitance at the levels from the current that a ramp of V draws beyond the dc current."""
+    window = (ramps[:, 0] > begin) & (ramps[:, 0] < end)
+    times, volts, current = ramps[window, 0], ramps[window, 1], ramps[window, 3]
+    slope = np.gradient(volts, times)
+    return np.array([(np.interp(level, steady[:, 0], steady[:, 1]) - np.interp(level, volts, current))
+                     / np.interp(level, volts, slope) for level in levels])
+
+
 def statics(log, folder, suffix):
     """Threshold, ramp current, leakage and capacitance of one phase."""
     found = re.findall(rf"(?m)^threshold ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", log)
@@ -109,14 +118,16 @@ def statics(log, folder, suffix):
     rt, hold, current = (float(value) for value in found[0])
     closed = columns(folder / f"closed{suffix}.txt", 2)
     opened = columns(folder / f"open{suffix}.txt", 2)
-    caps = {state: np.array([[float(level), float(value)] for level, value in
-                             re.findall(rf"(?m)^{state} ({NUMBER}) ({NUMBER})\s*$", log)]) for state in ("closed", "open")}
-    if len(caps["closed"]) != 6 or len(caps["open"]) != 6:
-        raise Failed(f"statics{suffix}: capacitance points missing")
+    ramps = columns(folder / f"ramps{suffix}.txt", 4)
+
+    # The comparator's decision kicks the ramp, so the levels stay short of the threshold.
+    levels = hold * np.array([0.05, 0.2, 0.4, 0.6, 0.8, 0.9])
+    total = charging(ramps, 1.1e-6, 19e-6, levels, closed)
+    node = charging(ramps, 21.1e-6, 39e-6, levels, opened)
     ramp = model.Ramp(volts=opened[:, 0], source=opened[:, 1], leakage=opened[:, 1] - closed[:, 1],
-                      cap_volts=caps["open"][:, 0], node=caps["open"][:, 1],
-                      capacitor=caps["closed"][:, 1] - caps["open"][:, 1])
-    return {"resistor": rt / current, "hold_current": current, "hold_switch": (hold - rt) / current, "ramp": ramp}
+                      cap_volts=levels, node=node, capacitor=total - node)
+    return {"resistor": rt / current, "hold_current": current, "hold_switch": (hold - rt) / current,
+            "hold_level": hold, "ramp": ramp}
 
 
 def main():
@@ -140,9 +151,10 @@ def main():
         # blocks
         deck = ROOT / "model/statics.spice"
         log0 = simulate("statics0", compose(deck, header, netlist, {"vdd": vdd}).replace(" closed.txt", " closed0.txt")
-                        .replace(" open.txt", " open0.txt"), folder, seconds)
+                        .replace(" open.txt", " open0.txt").replace(" ramps.txt", " ramps0.txt"), folder, seconds)
         log1 = simulate("statics1", compose(deck, header, netlist, {"vdd": vdd}, mirror=True)
-                        .replace(" closed.txt", " closed1.txt").replace(" open.txt", " open1.txt"), folder, seconds)
+                        .replace(" closed.txt", " closed1.txt").replace(" open.txt", " open1.txt")
+                        .replace(" ramps.txt", " ramps1.txt"), folder, seconds)
         side0, side1 = statics(log0, folder, "0"), statics(log1, folder, "1")
         comparator = simulate("comparator", compose(ROOT / "bench/comparator.spice", header, netlist, {"vdd": vdd}),
                               folder, seconds)
@@ -154,9 +166,11 @@ def main():
         # S1 and S3 are the same stack at the same voltage and current at a decision, as are S2 and S4
         phase0 = model.Side(ramp=side0["ramp"], hold_current=side0["hold_current"], resistor=side0["resistor"],
                             hold_switch=side0["hold_switch"], ramp_switch=side1["hold_switch"], offset=offset,
+                            released=side1["hold_level"],
                             comparator_delay=delay_rise, phase_delay=0.0, drive_delay=0.0)
         phase1 = model.Side(ramp=side1["ramp"], hold_current=side1["hold_current"], resistor=side1["resistor"],
                             hold_switch=side1["hold_switch"], ramp_switch=side0["hold_switch"], offset=-offset,
+                            released=side0["hold_level"],
                             comparator_delay=delay_fall, phase_delay=0.0, drive_delay=0.0)
 
         # The swap run starts in phase 1 with C2 empty. Each COMP edge is placed where the comparator
@@ -170,7 +184,7 @@ def main():
                                                (phase1, "comp_rise", "gate_b", "sample_b", "v2_sample")):
             began = model.effective_start(side.ramp, side.start, figure(swap, sample, "swap"), figure(swap, volts, "swap"))
             side.phase_delay = figure(swap, gate, "swap") - figure(swap, comp, "swap")
-            side.drive_delay = began - figure(swap, gate, "swap")
+            side.drive_delay = began - figure(swap, gate, "swap") - side.sharing_delay
 
         log = finish(timer, folder, seconds)
         period_us = figure(log, "period_us", "period")
@@ -193,6 +207,7 @@ def main():
         "offset_mv": offset * 1e3,
         "delay_rise_ns": delay_rise * 1e9, "delay_fall_ns": delay_fall * 1e9,
         "phase_delay_0_ns": phase0.phase_delay * 1e9, "phase_delay_1_ns": phase1.phase_delay * 1e9,
+        "sharing_delay_0_ns": phase0.sharing_delay * 1e9, "sharing_delay_1_ns": phase1.sharing_delay * 1e9,
         "drive_delay_0_ns": phase0.drive_delay * 1e9, "drive_delay_1_ns": phase1.drive_delay * 1e9,
         "threshold_0_mv": phase0.threshold * 1e3, "threshold_1_mv": phase1.threshold * 1e3,
         **{name: value for name, value in model.first_order(phase0, phase1).items()},

@@ -45,9 +45,10 @@ class Side:
     hold_switch: float        # S4 or S3 carrying the threshold current (Ohm)
     ramp_switch: float        # S1 or S2 carrying the ramp current (Ohm)
     offset: float             # trip of V(ramp) - V(hold), signed for this side (V)
+    released: float           # the ramp node's level before the swap, the other side's threshold hold (V)
     comparator_delay: float   # from the trip to COMP at VDD/2 (s)
     phase_delay: float        # from COMP at VDD/2 to the switch gates at VDD/2 (s)
-    drive_delay: float        # from the switch gates to the ramp's effective start (s)
+    drive_delay: float        # the rest up to the ramp's effective start: switch charge and dead time (s)
 
     @property
     def threshold(self):
@@ -63,8 +64,15 @@ class Side:
         return self.ramp.time(self.start, self.threshold)
 
     @property
+    def sharing_delay(self):
+        """The charge that the ramp node held at the threshold, handed to the empty capacitor at the swap."""
+        charge, _ = quad(lambda volts: float(np.interp(volts, self.ramp.cap_volts, self.ramp.node)),
+                         self.start, self.released)
+        return -charge / self.ramp.current(self.start)
+
+    @property
     def loop_delay(self):
-        return self.comparator_delay + self.phase_delay + self.drive_delay
+        return self.comparator_delay + self.phase_delay + self.sharing_delay + self.drive_delay
 
     @property
     def half_period(self):

@@ -24,7 +24,7 @@ xload_n load comp 0 0 sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1
 xload_p load comp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * static switch gates through 1 kOhm, phase 0 to start with
-vg1 g1 0 {vdd}
+vg1 g1 0 dc {vdd} pwl(0 {vdd} 20.2u {vdd} 20.205u 0)
 vg2 g2 0 0
 vg3 g3 0 0
 vg4 g4 0 {vdd}
@@ -39,7 +39,9 @@ rg6 g6 s6 1k
 
 * V1 is held by a source while V2 holds its threshold through S4 and the resistor
 * The bench mirrors the core's ports (V1 and V2, S1 to S6 in pairs) for phase 1.
-vf1 v1 0 dc 0.1 ac 1
+* In the transient V1 ramps at 14 mV/us, about the ramp's own rate, with S1 closed and again
+* after S1 has opened. A ramp of 0.1 V/us read C1 0.3% low, so some charge follows only slowly.
+vf1 v1 0 dc 0 pwl(0 0 1u 0 19u 0.25 19.5u 0.25 20u 0 21u 0 39u 0.25)
 
 .nodeset v(pbias)={vdd-0.55} v(pbiasc)={vdd-0.40} v(xbias.nbias)=0.22
 
@@ -66,18 +68,12 @@ dc vf1 0 0.3 0.01
 let ramp_open = i(vf1)
 wrdata open.txt ramp_open
 
-* ramp capacitance with S1 closed, and the node alone with S1 open
-foreach level 0 0.05 0.1 0.15 0.2 0.25
-  alter vf1 dc = $level
-  alter vg1 dc = 0
-  ac lin 1 10k 10k
-  let c_open = -imag(i(vf1)) / (2 * pi * 10k)
-  echo "open $level $&c_open"
-  alter vg1 dc = $supply
-  ac lin 1 10k 10k
-  let c_closed = -imag(i(vf1)) / (2 * pi * 10k)
-  echo "closed $level $&c_closed"
-end
+* ramp capacitance from the charging current, the ac operating points failing at slow
+alter vg1 dc = $supply
+tran 10n 39u 0 20n
+let ramp_volts = v(v1)
+let ramp_current = i(vf1)
+wrdata ramps.txt ramp_volts ramp_current
 .endc
 
 .end

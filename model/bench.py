@@ -15,8 +15,10 @@ import cuatick_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?\s*$|no such vector"
-                     r"|no such variable|measure .* failed", re.I | re.M)
+# The statics runs start some sweeps from a transient operating point after gmin and source stepping
+# have failed, so those warnings pass, and statics() checks that the bias came up.
+TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|^(?!warning).*failed!?\s*$"
+                     r"|no such vector|no such variable", re.I | re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # phase 1 is phase 0 with V1 and V2, and the switches, swapped in pairs
@@ -119,6 +121,8 @@ def statics(log, folder, suffix):
     closed = columns(folder / f"closed{suffix}.txt", 2)
     opened = columns(folder / f"open{suffix}.txt", 2)
     ramps = columns(folder / f"ramps{suffix}.txt", 4)
+    if np.max(np.abs(opened[:, 1] / closed[:, 1] - 1)) > 0.01 or abs(current / opened[0, 1] - 1) > 0.1:
+        raise Failed(f"statics{suffix}: the source currents disagree, so a sweep lost the bias state")
 
     # The comparator's decision kicks the ramp, so the levels stay short of the threshold.
     levels = hold * np.array([0.05, 0.2, 0.4, 0.6, 0.8, 0.9])
@@ -186,6 +190,25 @@ def main():
             side.phase_delay = figure(swap, gate, "swap") - figure(swap, comp, "swap")
             side.drive_delay = began - figure(swap, gate, "swap") - side.sharing_delay
 
+        # noise of each block on its own, at the corner
+        load = side0["hold_level"] / side0["hold_current"]
+        simulate("noise", compose(ROOT / "model/noise.spice", header, netlist,
+                                  {"vdd": vdd, "hold": f"{side0['hold_level']:.6e}", "trip": f"{offset:.6e}",
+                                   "current": f"{side0['hold_current']:.6e}"}), folder, seconds)
+        spectra = {name: columns(folder / f"{name}_noise.txt", 2)
+                   for name in ("comparator", "resistor", "source1", "source2", "difference")}
+        source1, source2, difference = ((spectra[name][:, 1] / load) ** 2 for name in ("source1", "source2", "difference"))
+        noise = model.Noise(frequency=spectra["resistor"][:, 0], comparator=spectra["comparator"][:, 1] ** 2,
+                            resistor=spectra["resistor"][:, 1] ** 2, source1=source1, source2=source2,
+                            common=np.maximum((source1 + source2 - difference) / 2, 0))
+
+        # the kit's poly resistors must make thermal noise, or the estimate misses a term
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        thermal = 4 * 1.380649e-23 * kelvin * side0["resistor"]
+        resistor_noise = float(noise.at(noise.resistor, 1e3)) / thermal
+        if resistor_noise < 0.5:
+            raise Failed(f"noise: the resistor makes {resistor_noise:.2f} of its thermal noise")
+
         log = finish(timer, folder, seconds)
         period_us = figure(log, "period_us", "period")
         t0_us = figure(log, "t0_us", "period")
@@ -197,6 +220,21 @@ def main():
         return 1
 
     predicted = model.period(phase0, phase1) * 1e6
+
+    # Allan deviation from a seeded sequence of 2^21 periods, about a minute of the clock
+    averaging = [scale * 10.0 ** power for power in range(-3, 2) for scale in (1, 2, 5) if scale * 10.0 ** power <= 10]
+    count = 2 ** 22
+    deviation = {}
+    for terms in (("comparator",), ("resistor",), ("sources",), ("comparator", "resistor", "sources")):
+        halves = model.half_periods(phase0, phase1, noise, count, seed=1, terms=terms)
+        deviation[terms] = model.allan(halves[0::2] + halves[1::2], averaging)
+    whole = deviation[("comparator", "resistor", "sources")]
+    with open(folder / "allan.csv", "w") as table:
+        table.write("tau_s,comparator_ppm,resistor_ppm,sources_ppm,all_ppm\n")
+        for tau in whole:
+            row = [deviation[terms].get(tau, float("nan")) * 1e6 for terms in deviation]
+            table.write(f"{tau:g}," + ",".join(f"{value:.4g}" for value in row) + "\n")
+
     lines = {
         "resistor_mohm": (phase0.resistor + phase1.resistor) / 2e6,
         "i1_na": phase0.ramp.current(0.1) * 1e9, "i2_na": phase1.ramp.current(0.1) * 1e9,
@@ -215,11 +253,21 @@ def main():
         "model_period_us": predicted,
         "timer_t0_us": t0_us, "timer_period_us": period_us,
         "period_error_pct": abs(predicted - period_us) / period_us * 100,
+        "resistor_noise_ratio": resistor_noise,
+        "comparator_noise_uv_1hz": float(np.sqrt(noise.at(noise.comparator, 1.0))) * 1e6,
+        "allan_1ms_ppm": whole[1e-3] * 1e6, "allan_10ms_ppm": whole[1e-2] * 1e6, "allan_100ms_ppm": whole[0.1] * 1e6,
+        "allan_10s_ppm": whole[10.0] * 1e6,
+        "allan_comparator_ppm": deviation[("comparator",)][1.0] * 1e6,
+        "allan_resistor_ppm": deviation[("resistor",)][1.0] * 1e6,
+        "allan_sources_ppm": deviation[("sources",)][1.0] * 1e6,
+        "allan_ppm": whole[1.0] * 1e6,
     }
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
     for name, value in seconds.items():
         print(f"{name}_run_s = {value:.1f}")
+    print("allan_ppm is an estimate from .noise at 1 s, holding the comparator's input noise, the resistor's "
+          "noise and the source pair's current noise, on the nominal die")
     return 0
 
 

@@ -103,3 +103,85 @@ def first_order(phase0, phase1):
     ramps = 2 * resistor * capacitance * (1 + 2 * alpha * beta + phase0.offset / swing * (alpha + beta))
     return {"alpha": alpha, "beta": beta, "rc_us": resistor * capacitance * 1e6,
             "first_order_us": (ramps + phase0.loop_delay + phase1.loop_delay) * 1e6}
+
+
+@dataclass
+class Noise:
+    """Spectra from .noise, one-sided, against frequency: V^2/Hz for the comparator input and the
+    resistor, A^2/Hz for the sources and their common part."""
+
+    frequency: np.ndarray
+    comparator: np.ndarray
+    resistor: np.ndarray
+    source1: np.ndarray
+    source2: np.ndarray
+    common: np.ndarray
+
+    def at(self, spectrum, frequency):
+        return np.exp(np.interp(np.log(frequency), np.log(self.frequency), np.log(np.maximum(spectrum, 1e-60))))
+
+    def power(self, spectrum, low, high):
+        """The spectrum's power between two frequencies."""
+        grid = np.geomspace(low, high, 400)
+        return float(np.trapezoid(self.at(spectrum, grid), grid))
+
+
+def sequence(noise, spectrum, count, rate, rng):
+    """A Gaussian sequence at the given rate whose one-sided density is the spectrum up to rate/2."""
+    frequency = np.fft.rfftfreq(count, 1 / rate)[1:]
+    scale = np.sqrt(noise.at(spectrum, frequency) * rate * count / 4)
+    weights = np.concatenate([[0], scale * (rng.standard_normal(frequency.size) + 1j * rng.standard_normal(frequency.size))])
+    return np.fft.irfft(weights, n=count)
+
+
+def half_periods(phase0, phase1, noise, count, seed, terms=("comparator", "resistor", "sources")):
+    """Half periods 0, 1, 0, 1, ... with noise, from equations (5) and (6) linearised about the model.
+
+    Slow parts of every source are one sequence at the half-period rate, so the swap cancels a common
+    current and the comparator's offset to first order as it does in the timer. The noise that a decision
+    sees above that rate, up to the comparator's bandwidth, is added as white noise at each decision.
+    """
+    rng = np.random.default_rng(seed)
+    step = 0.5 * (phase0.half_period + phase1.half_period)
+    rate = 1 / step
+    delay = 0.5 * (phase0.comparator_delay + phase1.comparator_delay)
+    bandwidth = np.log(2) / (4 * delay)
+
+    def sampled(spectrum):
+        slow = sequence(noise, spectrum, count, rate, rng)
+        return slow + np.sqrt(noise.power(spectrum, rate / 2, bandwidth)) * rng.standard_normal(count)
+
+    zero = np.zeros(count)
+    comparator = sampled(noise.comparator) if "comparator" in terms else zero
+    resistor = sampled(noise.resistor) if "resistor" in terms else zero
+    if "sources" in terms:
+        common = sequence(noise, noise.common, count, rate, rng)
+        current1 = common + sequence(noise, np.maximum(noise.source1 - noise.common, 0), count, rate, rng)
+        current2 = common + sequence(noise, np.maximum(noise.source2 - noise.common, 0), count, rate, rng)
+    else:
+        current1 = current2 = zero
+
+    middle = 0.5 * phase0.threshold
+    c1, c2 = phase0.ramp.capacitance(middle), phase1.ramp.capacitance(middle)
+    i1, i2 = phase0.ramp.current(middle), phase1.ramp.current(middle)
+    even = np.arange(count) % 2 == 0
+    threshold0 = phase0.resistor * current2 + resistor + comparator
+    threshold1 = phase1.resistor * current1 + resistor - comparator
+    return np.where(even,
+                    phase0.half_period + c1 / i1 * threshold0 - phase0.ramp_time * current1 / i1,
+                    phase1.half_period + c2 / i2 * threshold1 - phase1.ramp_time * current2 / i2)
+
+
+def allan(periods, averaging):
+    """Allan deviation of the fractional frequency over averaging times, equation (10) of Section II-D."""
+    mean = periods.mean()
+    result = {}
+    for tau in averaging:
+        size = max(1, int(round(tau / mean)))
+        windows = periods.size // size
+        if windows < 3:
+            continue
+        frequency = size / periods[:windows * size].reshape(windows, size).sum(axis=1)
+        frequency = frequency / frequency.mean()
+        result[tau] = float(np.sqrt(0.5 * np.mean(np.diff(frequency) ** 2)))
+    return result

@@ -47,7 +47,9 @@ vf1 v1 0 dc 0 pwl(0 0 1u 0 19u 0.25 19.5u 0.25 20u 0 21u 0 39u 0.25)
 
 .control
 set num_threads=1
-option itl1=500 itl2=5000
+* a 1 TOhm shunt on every node (0.2 pA on the ramp) lets the bias converge at slow, where gmin and
+* source stepping failed and each operating point fell back to a transient one
+option itl1=500 itl2=5000 rshunt=1e12
 
 * threshold node
 op

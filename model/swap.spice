@@ -6,6 +6,7 @@ cuatick model loop delay: the phase block drives the switches of the timing core
 
 * the bench sets the two decision times and COMP's edge from the comparator run
 .param vdd=1.2 t_fall=15u t_rise=30u edge=20n
+.csparam stop={t_rise + 3u}
 vdd vdd 0 {vdd}
 
 * controls through 1 kOhm with 5 ns edges
@@ -54,7 +55,7 @@ rcomp comp_source comp_in 1k
 .control
 set num_threads=1
 save v(vdd) v(comp_in) v(comp) v(v1) v(v2) v(s3) v(s4) v(rt)
-tran 5n 34u 0 20n
+tran 5n $&stop 0 20n
 let half = v(vdd)[0] / 2
 
 * phase 0 starts when COMP falls, phase 1 when it rises

@@ -120,7 +120,7 @@ def statics(log, folder, suffix):
     rt, hold, current = (float(value) for value in found[0])
     closed = columns(folder / f"closed{suffix}.txt", 2)
     opened = columns(folder / f"open{suffix}.txt", 2)
-    ramps = columns(folder / f"ramps{suffix}.txt", 4)
+    ramps = columns(folder / f"ramps{suffix}.txt", 6)
     if np.max(np.abs(opened[:, 1] / closed[:, 1] - 1)) > 0.01 or abs(current / opened[0, 1] - 1) > 0.1:
         raise Failed(f"statics{suffix}: the source currents disagree, so a sweep lost the bias state")
 
@@ -130,8 +130,10 @@ def statics(log, folder, suffix):
     node = charging(ramps, 21.1e-6, 39e-6, levels, opened)
     ramp = model.Ramp(volts=opened[:, 0], source=opened[:, 1], leakage=opened[:, 1] - closed[:, 1],
                       cap_volts=levels, node=node, capacitor=total - node)
+    window = (ramps[:, 0] > 1.1e-6) & (ramps[:, 0] < 19e-6)
     return {"resistor": rt / current, "hold_current": current, "hold_switch": (hold - rt) / current,
-            "hold_level": hold, "ramp": ramp}
+            "hold_level": hold, "ramp": ramp, "forced_slope": float(np.median(np.gradient(ramps[window, 1], ramps[window, 0]))),
+            "ramp_volts": ramps[window, 1], "held_volts": ramps[window, 5]}
 
 
 def main():
@@ -167,23 +169,35 @@ def main():
         delay_fall = figure(comparator, "delay_fall_ns", "comparator") * 1e-9
         edge = (figure(comparator, "comp_rise_ns", "comparator") + figure(comparator, "comp_fall_ns", "comparator")) / 2
 
+        # The ramp drags the input pair's common source, whose gate capacitance on the held side then
+        # lifts the held node above its dc level, read at the trip of the forced ramp and per V/s.
+        couplings = []
+        for side, trip in ((side0, offset), (side1, -offset)):
+            lifted = np.interp(side["hold_level"] + trip, side["ramp_volts"], side["held_volts"])
+            couplings.append((lifted - side["hold_level"]) / side["forced_slope"])
+
         # S1 and S3 are the same stack at the same voltage and current at a decision, as are S2 and S4
         phase0 = model.Side(ramp=side0["ramp"], hold_current=side0["hold_current"], resistor=side0["resistor"],
                             hold_switch=side0["hold_switch"], ramp_switch=side1["hold_switch"], offset=offset,
+                            hold_coupling=couplings[0],
                             released=side1["hold_level"],
                             comparator_delay=delay_rise, phase_delay=0.0, drive_delay=0.0)
         phase1 = model.Side(ramp=side1["ramp"], hold_current=side1["hold_current"], resistor=side1["resistor"],
                             hold_switch=side1["hold_switch"], ramp_switch=side0["hold_switch"], offset=-offset,
+                            hold_coupling=couplings[1],
                             released=side0["hold_level"],
                             comparator_delay=delay_fall, phase_delay=0.0, drive_delay=0.0)
 
-        # The swap run starts in phase 1 with C2 empty. Each COMP edge is placed where the comparator
-        # decides, so its kick lands on the old ramp node as it does in the loop.
-        fall = phase1.ramp.time(0.0, phase1.threshold) + delay_fall
+        # The swap run starts in phase 1 with C2 empty. Each COMP edge is placed where the core's own
+        # comparator should decide, so its kick lands on the old ramp node as in the loop, and the
+        # lag between the two is printed. A run that placed the edges at the core's own edges moved
+        # the drive delay by 0.03 ns at tt.
+        fall = phase1.ramp.time(phase1.start, phase1.threshold) + delay_fall
         rise = fall + phase0.ramp_time + delay_rise
         swap = simulate("swap", compose(ROOT / "model/swap.spice", header, netlist,
                                         {"vdd": vdd, "t_fall": f"{fall:.6e}", "t_rise": f"{rise:.6e}",
                                          "edge": f"{edge:.3f}n"}), folder, seconds)
+        lag = figure(swap, "comp_fall", "swap") - figure(swap, "core_fall", "swap")
         for side, comp, gate, sample, volts in ((phase0, "comp_fall", "gate_a", "sample_a", "v1_sample"),
                                                (phase1, "comp_rise", "gate_b", "sample_b", "v2_sample")):
             began = model.effective_start(side.ramp, side.start, figure(swap, sample, "swap"), figure(swap, volts, "swap"))
@@ -244,9 +258,14 @@ def main():
         "switch_s3_kohm": phase1.hold_switch / 1e3, "switch_s4_kohm": phase0.hold_switch / 1e3,
         "offset_mv": offset * 1e3,
         "delay_rise_ns": delay_rise * 1e9, "delay_fall_ns": delay_fall * 1e9,
+        "swap_lag_ns": lag * 1e9,
         "phase_delay_0_ns": phase0.phase_delay * 1e9, "phase_delay_1_ns": phase1.phase_delay * 1e9,
         "sharing_delay_0_ns": phase0.sharing_delay * 1e9, "sharing_delay_1_ns": phase1.sharing_delay * 1e9,
         "drive_delay_0_ns": phase0.drive_delay * 1e9, "drive_delay_1_ns": phase1.drive_delay * 1e9,
+        "hold_lift_0_mv": phase0.hold_coupling * phase0.ramp.current(phase0.threshold)
+                          / phase0.ramp.capacitance(phase0.threshold) * 1e3,
+        "hold_lift_1_mv": phase1.hold_coupling * phase1.ramp.current(phase1.threshold)
+                          / phase1.ramp.capacitance(phase1.threshold) * 1e3,
         "threshold_0_mv": phase0.threshold * 1e3, "threshold_1_mv": phase1.threshold * 1e3,
         **{name: value for name, value in model.first_order(phase0, phase1).items()},
         "model_t0_us": phase0.half_period * 1e6, "model_t1_us": phase1.half_period * 1e6,

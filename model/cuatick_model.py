@@ -45,6 +45,7 @@ class Side:
     hold_switch: float        # S4 or S3 carrying the threshold current (Ohm)
     ramp_switch: float        # S1 or S2 carrying the ramp current (Ohm)
     offset: float             # trip of V(ramp) - V(hold), signed for this side (V)
+    hold_coupling: float      # rise of the held node at the trip for each V/s of ramp, through the input pair (s)
     released: float           # the ramp node's level before the swap, the other side's threshold hold (V)
     comparator_delay: float   # from the trip to COMP at VDD/2 (s)
     phase_delay: float        # from COMP at VDD/2 to the switch gates at VDD/2 (s)
@@ -52,7 +53,9 @@ class Side:
 
     @property
     def threshold(self):
-        return self.hold_current * (self.resistor + self.hold_switch) + self.offset
+        level = self.hold_current * (self.resistor + self.hold_switch) + self.offset
+        slope = self.ramp.current(level) / self.ramp.capacitance(level)
+        return level + self.hold_coupling * slope
 
     @property
     def start(self):

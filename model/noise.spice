@@ -27,8 +27,8 @@ vg5 s5 0 {vdd}
 vg6 s6 0 {vdd}
 
 * Noiseless resistors of 1 Ohm hold V1 and V2 for the comparator, with V1 0.5 mV short of the
-* trip, where the first stage is linear and no later stage is on its fold. Opened, they leave
-* R-sized loads to ground that turn the sources' current noise into a voltage.
+* trip, where the first stage has a gain of about 2.6 and no later stage is on its fold. Opened,
+* they leave R-sized loads to ground that turn the sources' current noise into a voltage.
 vf1 f1 0 dc {hold + trip - 0.5m} ac 1
 vf2 f2 0 dc {hold}
 rl1 f1 v1 1 noisy=0

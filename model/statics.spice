@@ -71,11 +71,13 @@ let ramp_open = i(vf1)
 wrdata open.txt ramp_open
 
 * ramp capacitance from the charging current, the ac operating points failing at slow
+* The held node is saved too: the ramp reaches it through the comparator's input pair.
 alter vg1 dc = $supply
 tran 10n 39u 0 20n
 let ramp_volts = v(v1)
 let ramp_current = i(vf1)
-wrdata ramps.txt ramp_volts ramp_current
+let held_volts = v(v2)
+wrdata ramps.txt ramp_volts ramp_current held_volts
 .endc
 
 .end

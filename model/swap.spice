@@ -38,6 +38,7 @@ cw_s6 s6 0 10f
 
 * The loop is opened at COMP: the core's comparator drives a copy of the phase block's input
 * stage, and the phase block takes a COMP edge of the comparator's own rise time through 1 kOhm.
+* The bench places those edges where the core's own COMP crossed VDD/2 in a first run.
 xload_n load comp 0 0 sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xload_p load comp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vcomp comp_source 0 pwl(0 {vdd} {t_fall - edge/2} {vdd} {t_fall + edge/2} 0 {t_rise - edge/2} 0 {t_rise + edge/2} {vdd})
@@ -63,6 +64,8 @@ meas tran comp_fall when v(comp_in)=$&half fall=1
 meas tran gate_a when v(s3)=$&half fall=1
 meas tran comp_rise when v(comp_in)=$&half rise=1
 meas tran gate_b when v(s4)=$&half fall=1
+meas tran core_fall when v(comp)=$&half fall=1
+meas tran core_rise when v(comp)=$&half rise=1 from=$&comp_fall
 let sample_a = comp_fall + 2u
 let sample_b = comp_rise + 2u
 meas tran v1_sample find v(v1) at=$&sample_a

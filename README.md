@@ -80,6 +80,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | spice/ | one subcircuit a file: cuatick_bias (PBIAS and PCAS for the sources, PBIASC for the comparator), cuatick_sources, cuatick_switches, cuatick_resistor, cuatick_caps, cuatick_comparator, cuatick_phase, the drawn core cuatick_timing and the analog top level cuatick_core |
 | layout/ | the KLayout script that draws cuatick_timing (`make layout`, into build/gds) and the script of its picture (`make picture`) |
 | rtl/ | the test logic (cuatick_test.sv), its Yosys script and the converter that writes the gate netlist as a SPICE subcircuit |
+| model/ | the period model (cuatick_model.py), its command bench (bench.py) and the block decks that bench runs: statics, swap and noise |
 | bench/ | ngspice testbenches, the mode-change decks (bench/modes), the configuration of the runs outside CI (outside_ci.toml), the Icarus testbenches of the logic and the decoder of the test-mode frame |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | tests of the benches' measurements (tests/cases) and the planted faults (tests/faults) |

@@ -168,3 +168,15 @@ Two scratch changes to the phase block, on the same sample, ruled out the switch
 The extracted netlist then showed 24.0 fF between C1 and C2, against 40.4 fF from each to ground. An extraction of the capacitor array alone split it: adjacent units of C1 and C2, eight pairs at 1.3 fF; the buses beside the units of the other net, 8.3 fF; and the topmetal2 crossing, 5.2 fF. When the idle capacitor falls from its end voltage to zero, the coupling pulls the ramping one down by Cc·V/C. The end voltages of the two phases differ by about twice the comparator's offset, so normal mode reads the offset as 2·Vos·(C − Cc)/I while test mode, whose idle capacitor stays at zero, reads 2·Vos·C/I. Cc/C = 24 fF/3.9 pF is the 0.6% gain error that was seen.
 
 The array now has a grounded topmetal1 line (2 um wide, 1.8 um from each plate) in every gap between a unit of C1 and one of C2, between each bus and its row (open where the stubs pass) and under each crossing wire, and a grounded topmetal2 line between the two crossing wires; the gaps beside the dummies and between the two inner units of a row, which join the same net, stay plain. An extraction of the array alone gives 1.32 fF between C1 and C2, and 67.2 fF from each to ground. The drawn core grows from 17,532 to 21,770 um2. With the shielded array, `signoff sim signoff/cuatick.toml testmode --corner tt --samples 3` at commit 8f328d3 read 0 counts at tt (−143 against −143.000) and 0.555, 0.097 and 0.725 counts on the three samples (−287 against −286.445, −277 against −276.903, 52 against 51.275). The samples draw different mismatch than before, because the extracted devices come in a new order. The scratch run that showed the cause, repeated on the new first sample (t0 − t1 = −1092.9 ns), read TA − TB 1.74 ns a ramp away from t0 − t1 (0.46 counts over 16 ramps, 0.16% of the difference), against 19.4 ns a ramp (0.78%) before; the normal-mode starts are now +0.49 and +0.54 mV, the charge of V1 and V2 handed to the released capacitor. DRC, LVS, the balance of V1 and V2 (0.052 fF at slow) and comparator_delay (0.992% at slow) still pass (signoff run of the drawn core's configuration at the same commit).
+
+## Model swap run: one-shot latch at mid-rail
+
+The model bench's swap run starts from an operating point in phase 1 with the phase block's COMP input driven by the bench. That operating point left the test-mode one-shot latch (q and qb) at 0.61 V, even with a node set, and the latch resolved high at the first swap. TRIP then held S5 closed for about 1 us, and V1 stood 13 mV low 2 us after the swap instead of level with V2 in the mirrored swap (scratch copy of the tt run with TRIP, q and S5 saved). In the timer, EN low resets the latch. The swap run now starts it reset with .ic.
+
+## Model statics run: ramp capacitance
+
+The statics run first took the ramp capacitance from ac analyses at fixed levels of V1. At slow, the point at 0.2 V sat on the comparator's fold, and that and the points after it fell through gmin and source stepping to a transient operating point, for minutes each. The capacitance now comes from the current that a forced ramp of V1 draws beyond the dc sweep's current, read at six levels up to 90% of the threshold. A ramp of 0.1 V/us read C1 as 3.887 pF at tt, a ramp of 20 mV/us 3.896 pF and ac at 10 kHz 3.898 pF, and with the first figure the model's period missed the timer's by 0.455% instead of 0.16%. Some of the charge on the ramp node follows a fast ramp only late (the cause was not traced), so the forced ramp runs at 14 mV/us, about the ramp's own rate. The statics run also puts a 1 TOhm shunt on every node, which let the bias converge at slow and moves the held threshold by 18 uV of 163 mV there.
+
+## Model noise run: comparator input
+
+The first noise run read the comparator's input noise as 9.8 V/√Hz at 0.01 Hz. The ngspice voltage switch that was to connect V1 to its holding source stayed open, for a reason that was not traced, so the source pair's current held V1 through its load and the input carried no signal. Noiseless resistors of 1 Ohm now hold V1 and V2, with V1 0.5 mV short of the trip, where the first stage's outputs move 2.6 mV for each millivolt at the input (ac runs of the noise deck at tt, from 0.1 mV to 5 mV short of the trip).

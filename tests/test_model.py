@@ -1,0 +1,93 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import cuatick_model as model  # noqa: E402
+
+
+def flat_ramp(capacitance=3.8e-12, node=10e-15, current=50e-9, leakage=0.0):
+    volts = np.linspace(0, 0.3, 31)
+    return model.Ramp(volts=volts, capacitor=np.full(6, capacitance), node=np.full(6, node),
+                      source=np.full(31, current), leakage=np.full(31, leakage), cap_volts=np.linspace(0, 0.2, 6))
+
+
+def side(ramp, hold_current=50e-9, offset=0.0, delay=100e-9):
+    return model.Side(ramp=ramp, hold_current=hold_current, resistor=4e6, hold_switch=5e3, ramp_switch=5e3,
+                      offset=offset, hold_coupling=0.0, released=0.2, comparator_delay=delay,
+                      phase_delay=2e-9, drive_delay=10e-9)
+
+
+class RampTime(unittest.TestCase):
+    def test_constant_curves_give_cv_over_i(self):
+        ramp = flat_ramp()
+        self.assertAlmostEqual(ramp.time(0.01, 0.19) / (3.81e-12 * 0.18 / 50e-9), 1, places=9)
+
+    def test_leakage_lengthens_the_ramp(self):
+        self.assertGreater(flat_ramp(leakage=1e-10).time(0, 0.2), flat_ramp().time(0, 0.2))
+
+
+class HalfPeriods(unittest.TestCase):
+    def test_terms_add_up(self):
+        phase = side(flat_ramp())
+        self.assertAlmostEqual(phase.half_period, phase.ramp_time + 100e-9 + 2e-9 + phase.sharing_delay + 10e-9)
+        self.assertAlmostEqual(phase.sharing_delay, -10e-15 * (0.2 - 50e-9 * 5e3) / 50e-9)
+
+    def test_offset_cancels_in_the_period_when_matched(self):
+        periods = [model.period(side(flat_ramp(), offset=vos), side(flat_ramp(), offset=-vos)) for vos in (0, 5e-3)]
+        halves = [side(flat_ramp(), offset=vos).half_period for vos in (0, 5e-3)]
+        self.assertLess(abs(periods[1] - periods[0]) / periods[0], 1e-6)
+        self.assertGreater(abs(halves[1] - halves[0]) / halves[0], 0.02)
+
+    def test_offset_is_attenuated_by_mismatch(self):
+        alpha, beta = 0.01, 0.01
+        phase0 = side(flat_ramp(capacitance=3.8e-12 * (1 + alpha), current=50e-9 * (1 - beta)), hold_current=50e-9 * (1 + beta))
+        phase1 = side(flat_ramp(capacitance=3.8e-12 * (1 - alpha), current=50e-9 * (1 + beta)), hold_current=50e-9 * (1 - beta))
+        base = model.period(phase0, phase1)
+        phase0.offset, phase1.offset = 5e-3, -5e-3
+        moved = (model.period(phase0, phase1) - base) / base
+        expected = 2 * 5e-3 / (50e-9 * 4e6) * (alpha + beta) / 2
+        self.assertAlmostEqual(moved / expected, 1, delta=0.1)
+
+
+class Noise(unittest.TestCase):
+    def test_sequence_carries_its_spectrum(self):
+        frequency = np.geomspace(1e-3, 1e7, 50)
+        noise = model.Noise(frequency=frequency, comparator=np.full(50, 1e-12), resistor=np.zeros(50),
+                            source1=np.zeros(50), source2=np.zeros(50), common=np.zeros(50))
+        values = model.sequence(noise, noise.comparator, 2 ** 16, 1e4, np.random.default_rng(3))
+        self.assertAlmostEqual(values.var() / (1e-12 * 5e3), 1, delta=0.05)
+
+    def test_white_frequency_noise_falls_as_root_tau(self):
+        periods = 30e-6 * (1 + 1e-4 * np.random.default_rng(5).standard_normal(2 ** 20))
+        deviation = model.allan(periods, [30e-6 * 100, 30e-6 * 10000])
+        self.assertAlmostEqual(deviation[30e-6 * 100] / 1e-5, 1, delta=0.1)
+        self.assertAlmostEqual(deviation[30e-6 * 10000] / 1e-6, 1, delta=0.3)
+
+
+class Bench(unittest.TestCase):
+    def test_mirror_swaps_the_core_ports(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "deck.spice"
+            deck.write_text("title\n.include ../spice/cuatick_timing.spice\n"
+                            "xdut vdd 0 en pbias pcas pbiasc rt s1 s2 s3 s4 s5 s6 comp v1 v2 cuatick_timing\n.end\n")
+            text = bench.compose(deck, "header.spice", "cells.spice", {"vdd": 1.2}, mirror=True)
+        self.assertIn("xdut vdd 0 en pbias pcas pbiasc rt s2 s1 s4 s3 s6 s5 comp v2 v1 cuatick_timing", text)
+        self.assertNotIn("cuatick_timing.spice", text)
+        self.assertTrue(text.rstrip().endswith(".param vdd=1.2\n.end"))
+
+    def test_a_missing_figure_fails(self):
+        with self.assertRaises(bench.Failed):
+            bench.figure("offset_mv = 1.0\noffset_mv = 2.0\n", "offset_mv", "comparator")
+        with self.assertRaises(bench.Failed):
+            bench.figure("", "delay_rise_ns", "comparator")
+        self.assertEqual(bench.figure("  delay_rise_ns   =  1.288e+02\n", "delay_rise_ns", "comparator"), 128.8)
+
+
+if __name__ == "__main__":
+    unittest.main()

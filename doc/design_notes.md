@@ -180,3 +180,7 @@ The statics run first took the ramp capacitance from ac analyses at fixed levels
 ## Model noise run: comparator input
 
 The first noise run read the comparator's input noise as 9.8 V/√Hz at 0.01 Hz. The ngspice voltage switch that was to connect V1 to its holding source stayed open, for a reason that was not traced, so the source pair's current held V1 through its load and the input carried no signal. Noiseless resistors of 1 Ohm now hold V1 and V2, with V1 0.5 mV short of the trip, where the first stage's outputs move 2.6 mV for each millivolt at the input (ac runs of the noise deck at tt, from 0.1 mV to 5 mV short of the trip).
+
+## Model period short by the held node's lift
+
+The first model read the period 0.165% short at tt and 0.22% short at slow and fast, and both half periods were short by about the same 25 ns at tt. A copy of the tt period run with the ramp nodes and RT saved showed V1, the comparator's delays and the start of each ramp as the model had them, but RT 0.27 mV above the dc level of the statics run at each decision. In the swap run RT climbed by the same amount within a few microseconds of V2 starting to ramp, while in a static transient it held its dc level. The ramp drags the common source of the comparator's PMOS pair, and the gate capacitance of the held input couples that slope into the held node, about 85 pA that R turns into the lift. The statics run now reads the held node at the trip of its forced ramp, and the model adds that lift, scaled to its own slope, to the threshold.

@@ -1,0 +1,52 @@
+# Period model
+
+model/cuatick_model.py gives the timer's period from parameters that block simulations measure at the corner, and the command bench `model` (model/bench.py) runs those simulations, the model and the whole timer in one run. The equations follow Section II-B of *An RC Oscillator With Comparator Offset Cancellation*, equations (5) and (6), with the ramp integrated over measured curves and every part of the loop delay taken as its own term.
+
+## Equations
+
+In phase 0, V1 ramps on C1 while V2 holds the threshold through S4 and the resistor. The comparator trips when V1 − V2 reaches its offset Vos:
+
+    Vtrip,0 = I2·(R + Rs4) + Vos + k0·I1/(C1 + Cp1)
+    t0      = ∫ (C1(V) + Cp1(V)) / (I1(V) − Ileak,1(V)) dV, from I1·Rs1 to Vtrip,0
+              + td,rise + tphase,0 + tshare,0 + tdrive,0
+
+Phase 1 is the mirror image, with −Vos and the falling decision's delay td,fall, and the period is T = t0 + t1. The integral starts at I1·Rs1, the level of V1 over an empty C1, so that the capacitor's own voltage at the trip is I2·(R + Rs4) − I1·Rs1 + Vos as in equation (5). The bench also prints equation (9) with the measured values (first_order_us) and the mismatch factors α and β.
+
+The last term of Vtrip is the lift of the held node. While V1 ramps below V2, the common source of the comparator's PMOS input pair follows V1, and the gate capacitance of the V2 device carries about 85 pA (at tt) into the held node. The node then sits about 0.3 mV above its dc level at the trip, which is 25 ns of ramp at tt. Without this term the model's period was 0.17% to 0.22% short of the timer's.
+
+## Parameters
+
+Every parameter comes from a simulation made in the same run, at the corner, with the timing core as its drawn and extracted netlist and the bias, the resistor and the phase block as schematics. Phase 1's runs are phase 0's with the core's ports mirrored.
+
+| Parameter | Symbol | Run | Measurement |
+|---|---|---|---|
+| resistor | R | statics | V(RT) over the current through the resistor, in phase 0 held at the threshold |
+| source currents | I1(V), I2(V) | statics | dc sweep of the ramp node from 0 to 0.3 V, its switch to the capacitor open |
+| switch leakage | Ileak(V) | statics | the same sweep with the switch closed, less the current with it open (S5 or S6 and the capacitor side) |
+| ramp capacitance | C1(V) + Cp1(V), Cp1(V) | statics | current beyond the dc sweep's while the node is forced up at 14 mV/us, switch closed and open, at six levels up to 90% of the threshold |
+| switch resistance | Rs3, Rs4 | statics | (V(hold) − V(RT)) over the current; Rs1 and Rs2 are taken as Rs3 and Rs4, the same stack at the same voltage and current at a decision |
+| held-node lift | k0, k1 | statics | V(hold) at the trip of the forced ramp, less its dc level, over the forced slope |
+| offset, delays | Vos, td,rise, td,fall | comparator | bench/comparator.spice on the extracted core, with COMP's edge time added for the swap run |
+| phase delay | tphase | swap | COMP at VDD/2 to S3 or S4 at VDD/2, with the phase block driving the core |
+| charge sharing | tshare | model | the ramp node's charge at the held level, handed to the empty capacitor, over the current |
+| switch drives | tdrive | swap | the rest up to the ramp's effective start, which is where the ramp seen 2 us after COMP would have left I·Rs by the model's own C(V)/I(V) |
+
+The swap run opens the loop at COMP. The core's comparator drives a copy of the phase block's input stage, and the phase block takes a COMP edge of the comparator's own 10% to 90% time through 1 kOhm, placed where the model expects the core's decision (the printed swap_lag_ns is the distance between the two).
+
+## Results
+
+`signoff sim signoff/cuatick.toml model --corner CORNER --samples 0` at commit COMMIT, one corner a run, on the extracted timing core:
+
+RESULTS
+
+## Allan deviation
+
+allan_ppm is an estimate from .noise, which is all that ngspice offers for a clocked circuit, and it is printed as one. The noise run measures at the corner:
+
+- the comparator's noise referred to its input, at the first stage's output with V1 0.5 mV short of the trip (the later stages are left out),
+- the resistor's own noise with a noiseless current through it, checked against 4kTR (resistor_noise_ratio),
+- the current noise of each source into a noiseless load, and their common part from the noise of the difference.
+
+The model draws 2^22 half periods (about a minute of the clock) with seed 1. The slow part of each noise, up to half the half-period rate, is one sequence shaped by its spectrum, and it enters equations (5) and (6) in both phases, so the swap cancels a common current and the comparator's offset to first order as it does in the timer. A decision also sees the threshold's and the comparator's noise from half the half-period rate up to the comparator's noise bandwidth, taken as ln 2/(4·td), and this is added as white noise at each decision. The source current is averaged over its own ramp. The Allan deviation is equation (10) of Section II-D over averaging times from 1 ms to 10 s, and allan.csv in the run's folder holds the curve for each term alone and for all of them.
+
+The figure is for the nominal die, whose α and β are near zero, so the flicker of the offset and of the differential current cancels almost completely. A die with mismatch reads higher. The switches, the phase block and the bias reference's own noise outside the sources and PBIASC are not in the estimate.

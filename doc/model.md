@@ -35,9 +35,30 @@ The swap run opens the loop at COMP. The core's comparator drives a copy of the 
 
 ## Results
 
-`signoff sim signoff/cuatick.toml model --corner CORNER --samples 0` at commit COMMIT, one corner a run, on the extracted timing core:
+`signoff sim signoff/cuatick.toml model --corner CORNER --samples 0` at commit 684fa44 (tt just before it, on the same model and decks), one corner a run, on the extracted timing core:
 
-RESULTS
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| R (MOhm) | 3.839 | 4.273 | 3.417 |
+| I1 = I2 at 0.1 V, leakage included (nA) | 50.85 | 38.05 | 70.85 |
+| C1 = C2 (pF) | 3.887 | 4.261 | 3.508 |
+| Cp1, Cp2 (fF) | 9.99, 9.99 | 10.05, 10.01 | 11.96, 12.00 |
+| Rs3 = Rs4 (kOhm) | 5.60 | 8.38 | 4.78 |
+| Vos (mV) | −3.56 | −1.35 | −9.15 |
+| td,rise, td,fall (ns) | 128.8, 130.2 | 170.8, 179.9 | 90.4, 91.2 |
+| tphase,0, tphase,1 (ns) | 1.70, 0.81 | 2.27, 1.77 | 2.07, −0.02 |
+| tshare,0, tshare,1 (ns) | −38.1, −38.2 | −42.7, −42.5 | −40.7, −40.8 |
+| tdrive,0, tdrive,1 (ns) | 8.3, 7.7 | 13.1, 15.6 | 13.9, 12.3 |
+| held-node lift, phase 0 and 1 (mV) | 0.326, 0.292 | 0.286, 0.267 | 0.681, 0.642 |
+| Vtrip,0, Vtrip,1 (mV) | 192.26, 199.35 | 161.84, 164.52 | 233.45, 251.71 |
+| t0 model, timer (us) | 14.810, 14.810 | 18.275, 18.285 | 11.645, 11.636 |
+| T model, timer (us) | 30.163, 30.165 | 36.863, 36.881 | 24.195, 24.183 |
+| period_error_pct (limit 0.5) | 0.0077 | 0.050 | 0.052 |
+| allan_ppm at 1 s (stretch limit 50) | 7.67 | 9.35 | 6.91 |
+| Allan deviation at 1 ms, 10 s (ppm) | 257, 3.2 | 304, 3.5 | 225, 3.3 |
+| bench run, wall and CPU (s) | 80, 134 | 73, 124 | 102, 142 |
+
+The whole timer's transient (bench/period.spice) takes most of each run, 67 s to 97 s, and runs beside the block runs, which take 40 s to 60 s together. The leakage column is not split out above because the split is not clean: with the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
 
 ## Allan deviation
 

@@ -20,7 +20,7 @@ class Ramp:
     capacitor: np.ndarray     # C1 or C2 behind its closed switch (F)
     node: np.ndarray          # V1 or V2 alone: source, comparator input, switches, wires (F)
     source: np.ndarray        # I1 or I2 (A)
-    leakage: np.ndarray       # the discharge switch's leakage off the capacitor (A)
+    leakage: np.ndarray       # lost on the capacitor side, mostly through S5 or S6 (A)
     cap_volts: np.ndarray
 
     def capacitance(self, volts):
@@ -161,15 +161,22 @@ def half_periods(phase0, phase1, noise, count, seed, terms=("comparator", "resis
         common = sequence(noise, noise.common, count, rate, rng)
         current1 = common + sequence(noise, np.maximum(noise.source1 - noise.common, 0), count, rate, rng)
         current2 = common + sequence(noise, np.maximum(noise.source2 - noise.common, 0), count, rate, rng)
+
+        # Above the half-period rate the held node still follows the other source's current through R,
+        # filtered as the resistor's own thermal noise is, while the ramp averages its current away.
+        shape = noise.resistor / noise.at(noise.resistor, 100.0)
+        held1 = np.sqrt(noise.power(phase1.resistor ** 2 * noise.source1 * shape, rate / 2, bandwidth))
+        held2 = np.sqrt(noise.power(phase0.resistor ** 2 * noise.source2 * shape, rate / 2, bandwidth))
+        fast1, fast2 = held1 * rng.standard_normal(count), held2 * rng.standard_normal(count)
     else:
-        current1 = current2 = zero
+        current1 = current2 = fast1 = fast2 = zero
 
     middle = 0.5 * phase0.threshold
     c1, c2 = phase0.ramp.capacitance(middle), phase1.ramp.capacitance(middle)
     i1, i2 = phase0.ramp.current(middle), phase1.ramp.current(middle)
     even = np.arange(count) % 2 == 0
-    threshold0 = phase0.resistor * current2 + resistor + comparator
-    threshold1 = phase1.resistor * current1 + resistor - comparator
+    threshold0 = phase0.resistor * current2 + fast2 + resistor + comparator
+    threshold1 = phase1.resistor * current1 + fast1 + resistor - comparator
     return np.where(even,
                     phase0.half_period + c1 / i1 * threshold0 - phase0.ramp_time * current1 / i1,
                     phase1.half_period + c2 / i2 * threshold1 - phase1.ramp_time * current2 / i2)

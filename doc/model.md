@@ -68,6 +68,6 @@ allan_ppm is an estimate from .noise, which is all that ngspice offers for a clo
 - the resistor's own noise with a noiseless current through it, checked against 4kTR (resistor_noise_ratio),
 - the current noise of each source into a noiseless load, and their common part from the noise of the difference.
 
-The model draws 2^22 half periods (about a minute of the clock) with seed 1. The slow part of each noise, up to half the half-period rate, is one sequence shaped by its spectrum, and it enters equations (5) and (6) in both phases, so the swap cancels a common current and the comparator's offset to first order as it does in the timer. A decision also sees the threshold's and the comparator's noise from half the half-period rate up to the comparator's noise bandwidth, taken as ln 2/(4·td), and this is added as white noise at each decision. The source current is averaged over its own ramp. The Allan deviation is equation (10) of Section II-D over averaging times from 1 ms to 10 s, and allan.csv in the run's folder holds the curve for each term alone and for all of them.
+The model draws 2^22 half periods (about a minute of the clock) with seed 1. The slow part of each noise, up to half the half-period rate, is one sequence shaped by its spectrum, and it enters equations (5) and (6) in both phases, so the swap cancels a common current and the comparator's offset to first order as it does in the timer. A decision also sees the resistor's and the comparator's noise from half the half-period rate up to the comparator's noise bandwidth, taken as ln 2/(4·td), and this is added as white noise at each decision. The source current is averaged over its own ramp, but the held node follows the other source's current through R up to the node's own corner, which is taken from the roll-off of the resistor's thermal noise. That part, mostly the bias reference's noise common to both sources, does not cancel between threshold and ramp and is the largest term at 1 s. The Allan deviation is equation (10) of Section II-D over averaging times from 1 ms to 10 s, and allan.csv in the run's folder holds the curve for each term alone and for all of them.
 
 The figure is for the nominal die, whose α and β are near zero, so the flicker of the offset and of the differential current cancels almost completely. A die with mismatch reads higher. The switches, the phase block and the bias reference's own noise outside the sources and PBIASC are not in the estimate.

@@ -50,7 +50,7 @@ The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same
 | comparator offset sigma, 30 samples at tt (mV) | at most 6 | 10.07 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1362 s on this machine's 8 cores. The commits after 2b5283a change only the layout script's arithmetic (the GDS is the same, by KLayout's LayoutDiff), the fault patch's hunk header and the documents. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF; the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values; period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The model, its Allan deviation, the logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
+The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1362 s on this machine's 8 cores. The commits after 2b5283a change only the layout script's arithmetic (the GDS is the same, by KLayout's LayoutDiff), the fault patch's hunk header and the documents. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF; the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values; period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The model and its Allan deviation came after that run, so their rows are not in the tables above; doc/model.md gives their figures from `signoff sim` at each corner. The logic flow and its slack, the second circuit fault and the datasheet are not built yet. They, the open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
 
 ## Use
 

@@ -35,7 +35,7 @@ The swap run opens the loop at COMP. The core's comparator drives a copy of the 
 
 ## Results
 
-`signoff sim signoff/cuatick.toml model --corner CORNER --samples 0` at commit 684fa44 (tt just before it, on the same model and decks), one corner a run, on the extracted timing core:
+`signoff sim signoff/cuatick.toml model --corner CORNER --samples 0` at commit 62a4130, one corner a run, on the extracted timing core:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -54,11 +54,12 @@ The swap run opens the loop at COMP. The core's comparator drives a copy of the 
 | t0 model, timer (us) | 14.810, 14.810 | 18.275, 18.285 | 11.645, 11.636 |
 | T model, timer (us) | 30.163, 30.165 | 36.863, 36.881 | 24.195, 24.183 |
 | period_error_pct (limit 0.5) | 0.0077 | 0.050 | 0.052 |
-| allan_ppm at 1 s (stretch limit 50) | 7.67 | 9.35 | 6.91 |
-| Allan deviation at 1 ms, 10 s (ppm) | 257, 3.2 | 304, 3.5 | 225, 3.3 |
-| bench run, wall and CPU (s) | 80, 134 | 73, 124 | 102, 142 |
+| allan_ppm at 1 s (stretch limit 50) | 15.1 | 20.0 | 11.2 |
+| Allan deviation at 1 ms, 10 s (ppm) | 428, 6.0 | 524, 7.6 | 343, 5.8 |
+| at 1 s: comparator, resistor, sources alone (ppm) | 6.9, 2.2, 9.7 | 7.8, 3.0, 12.2 | 5.2, 2.3, 8.2 |
+| bench run, wall and CPU (s) | 83, 140 | 69, 116 | 92, 131 |
 
-The whole timer's transient (bench/period.spice) takes most of each run, 67 s to 97 s, and runs beside the block runs, which take 40 s to 60 s together. The leakage column is not split out above because the split is not clean: with the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
+The whole timer's transient (bench/period.spice) takes most of each run, 63 s to 87 s, and runs beside the block runs, which take 40 s to 56 s together. The leakage column is not split out above because the split is not clean: with the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
 
 ## Allan deviation
 

@@ -24,7 +24,7 @@ Every parameter comes from a simulation made in the same run, at the corner, wit
 | source currents | I1(V), I2(V) | statics | dc sweep of the ramp node from 0 to 0.3 V, its switch to the capacitor open |
 | switch leakage | Ileak(V) | statics | the same sweep with the switch closed, less the current with it open (S5 or S6 and the capacitor side) |
 | ramp capacitance | C1(V) + Cp1(V), Cp1(V) | statics | current beyond the dc sweep's while the node is forced up at 14 mV/us, switch closed and open, at six levels up to 90% of the threshold |
-| switch resistance | Rs3, Rs4 | statics | (V(hold) − V(RT)) over the current; Rs1 and Rs2 are taken as Rs3 and Rs4, the same stack at the same voltage and current at a decision |
+| switch resistance | Rs3, Rs4 | statics | (V(hold) − V(RT)) over the current. Rs1 and Rs2 are taken as Rs3 and Rs4, the same stack at the same voltage and current at a decision |
 | held-node lift | k0, k1 | statics | V(hold) at the trip of the forced ramp, less its dc level, over the forced slope |
 | offset, delays | Vos, td,rise, td,fall | comparator | bench/comparator.spice on the extracted core, with COMP's edge time added for the swap run |
 | phase delay | tphase | swap | COMP at VDD/2 to S3 or S4 at VDD/2, with the phase block driving the core |
@@ -59,7 +59,7 @@ The swap run opens the loop at COMP. The core's comparator drives a copy of the 
 | at 1 s: comparator, resistor, sources alone (ppm) | 6.9, 2.2, 9.7 | 7.8, 3.0, 12.2 | 5.2, 2.3, 8.2 |
 | bench run, wall and CPU (s) | 83, 140 | 69, 116 | 92, 131 |
 
-The whole timer's transient (bench/period.spice) takes most of each run, 63 s to 87 s, and runs beside the block runs, which take 40 s to 56 s together. The leakage column is not split out above because the split is not clean: with the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
+The whole timer's transient (bench/period.spice) takes most of each run, 63 s to 87 s, and runs beside the block runs, which take 40 s to 56 s together. Leakage is left out of the table because its split from the source current is not clean. With the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
 
 ## Allan deviation
 

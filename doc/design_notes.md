@@ -184,3 +184,19 @@ The power bench's logic part first read 54.7 nW on the routed netlist, against 3
 ## Flow: fanout count crashed OpenSTA
 
 In a fresh OpenROAD session that had read the routed database, Liberty, the SDC and the extracted parasitics, `sta::max_fanout_violation_count` stopped with signal 11 inside sta::CheckFanouts. The flow bench counts slew, capacitance and fanout violations from `report_check_types -violators` instead.
+
+## Model swap run: one-shot latch at mid-rail
+
+The model bench's swap run starts from an operating point in phase 1 with the phase block's COMP input driven by the bench. That operating point left the test-mode one-shot latch (q and qb) at 0.61 V, even with a node set, and the latch resolved high at the first swap. TRIP then held S5 closed for about 1 us, and V1 stood 13 mV low 2 us after the swap instead of level with V2 in the mirrored swap (scratch copy of the tt run with TRIP, q and S5 saved). In the timer, EN low resets the latch. The swap run now starts it reset with .ic.
+
+## Model statics run: ramp capacitance
+
+The statics run first took the ramp capacitance from ac analyses at fixed levels of V1. At slow, the point at 0.2 V sat on the comparator's fold, and that and the points after it fell through gmin and source stepping to a transient operating point, for minutes each. The capacitance now comes from the current that a forced ramp of V1 draws beyond the dc sweep's current, read at six levels up to 90% of the threshold. A ramp of 0.1 V/us read C1 as 3.887 pF at tt, a ramp of 20 mV/us 3.896 pF and ac at 10 kHz 3.898 pF, and with the first figure the model's period missed the timer's by 0.455% instead of 0.16%. Some of the charge on the ramp node follows a fast ramp only late (the cause was not traced), so the forced ramp runs at 14 mV/us, about the ramp's own rate. The statics run also puts a 1 TOhm shunt on every node, which let the bias converge at slow and moves the held threshold by 18 uV of 163 mV there.
+
+## Model noise run: comparator input
+
+The first noise run read the comparator's input noise as 9.8 V/√Hz at 0.01 Hz. The ngspice voltage switch that was to connect V1 to its holding source stayed open, for a reason that was not traced, so the source pair's current held V1 through its load and the input carried no signal. Noiseless resistors of 1 Ohm now hold V1 and V2, with V1 0.5 mV short of the trip, where the first stage's outputs move 2.6 mV for each millivolt at the input (ac runs of the noise deck at tt, from 0.1 mV to 5 mV short of the trip).
+
+## Model period short by the held node's lift
+
+The first model read the period 0.165% short at tt and 0.22% short at slow and fast, and both half periods were short by about the same 25 ns at tt. A copy of the tt period run with the ramp nodes and RT saved showed V1, the comparator's delays and the start of each ramp as the model had them, but RT 0.27 mV above the dc level of the statics run at each decision. In the swap run RT climbed by the same amount within a few microseconds of V2 starting to ramp, while in a static transient it held its dc level. The ramp drags the common source of the comparator's PMOS pair, and the gate capacitance of the held input couples that slope into the held node, about 85 pA that R turns into the lift. The statics run now reads the held node at the trip of its forced ramp, and the model adds that lift, scaled to its own slope, to the threshold.

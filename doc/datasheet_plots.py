@@ -118,6 +118,21 @@ def startup(run, label):
     finish(figure, OUT / "startup.png", label)
 
 
+def allan(run, label):
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    for corner in CORNERS:
+        table = np.genfromtxt(run / "model" / corner / "allan.csv", delimiter=",", names=True)
+        if table.size < 5:
+            raise ValueError(f"model {corner}: allan.csv holds {table.size} averaging times")
+        axis.loglog(table["tau_s"], table["all_ppm"], "o-", label=corner)
+    axis.set_xlabel("averaging time (s)")
+    axis.set_ylabel("Allan deviation (ppm)")
+    axis.set_title("estimate from .noise, nominal die", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend()
+    finish(figure, OUT / "allan.png", label)
+
+
 def main():
     if len(sys.argv) != 3:
         print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
@@ -129,6 +144,7 @@ def main():
         supply(run, label)
         mismatch(run, label)
         startup(run, label)
+        allan(run, label)
     except (OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

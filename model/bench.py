@@ -272,6 +272,7 @@ def main():
         "model_period_us": predicted,
         "timer_t0_us": t0_us, "timer_period_us": period_us,
         "period_error_pct": abs(predicted - period_us) / period_us * 100,
+        "testmode_counts_per_mv": model.testmode_counts_per_mv(phase0, phase1),
         "resistor_noise_ratio": resistor_noise,
         "comparator_noise_uv_1hz": float(np.sqrt(noise.at(noise.comparator, 1.0))) * 1e6,
         "allan_1ms_ppm": whole[1e-3] * 1e6, "allan_10ms_ppm": whole[1e-2] * 1e6, "allan_100ms_ppm": whole[0.1] * 1e6,

@@ -6,7 +6,7 @@ capacitance and current curves instead of taken as C*V/I, and with every part of
 as its own term.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.integrate import quad
@@ -89,6 +89,17 @@ def effective_start(ramp, start_volts, sample_time, sample_volts):
 
 def period(phase0, phase1):
     return phase0.half_period + phase1.half_period
+
+
+def offset_sensitivity(phase0, phase1, step=1e-4):
+    """Change of t0 - t1 for each volt of comparator offset, which enters phase 0 with its sign and phase 1 against it."""
+    moved = replace(phase0, offset=phase0.offset + step), replace(phase1, offset=phase1.offset - step)
+    return ((moved[0].half_period - moved[1].half_period) - (phase0.half_period - phase1.half_period)) / step
+
+
+def testmode_counts_per_mv(phase0, phase1, tclk_hz=16.384e6, ramps=16):
+    """NA - NB for each millivolt of offset: both counts run over 16 ramps of TCLK."""
+    return ramps * tclk_hz * offset_sensitivity(phase0, phase1) * 1e-3
 
 
 def first_order(phase0, phase1):

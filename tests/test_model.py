@@ -38,6 +38,16 @@ class HalfPeriods(unittest.TestCase):
         self.assertAlmostEqual(phase.half_period, phase.ramp_time + 100e-9 + 2e-9 + phase.sharing_delay + 10e-9)
         self.assertAlmostEqual(phase.sharing_delay, -10e-15 * (0.2 - 50e-9 * 5e3) / 50e-9)
 
+    def test_counts_per_millivolt_are_two_c_over_i(self):
+        # flat curves: each half moves by C/I a volt, so NA - NB moves by 16 fT 2 C/I a volt
+        phase0, phase1 = side(flat_ramp()), side(flat_ramp())
+        expected = 16 * 16.384e6 * 2 * 3.81e-12 / 50e-9 * 1e-3
+        self.assertAlmostEqual(model.testmode_counts_per_mv(phase0, phase1) / expected, 1, places=4)
+
+    def test_counts_per_millivolt_follow_the_current(self):
+        slow = model.testmode_counts_per_mv(side(flat_ramp(current=25e-9)), side(flat_ramp(current=25e-9)))
+        self.assertAlmostEqual(slow / model.testmode_counts_per_mv(side(flat_ramp()), side(flat_ramp())), 2, places=3)
+
     def test_offset_cancels_in_the_period_when_matched(self):
         periods = [model.period(side(flat_ramp(), offset=vos), side(flat_ramp(), offset=-vos)) for vos in (0, 5e-3)]
         halves = [side(flat_ramp(), offset=vos).half_period for vos in (0, 5e-3)]

@@ -200,3 +200,7 @@ The first noise run read the comparator's input noise as 9.8 V/√Hz at 0.01 Hz.
 ## Model period short by the held node's lift
 
 The first model read the period 0.165% short at tt and 0.22% short at slow and fast, and both half periods were short by about the same 25 ns at tt. A copy of the tt period run with the ramp nodes and RT saved showed V1, the comparator's delays and the start of each ramp as the model had them, but RT 0.27 mV above the dc level of the statics run at each decision. In the swap run RT climbed by the same amount within a few microseconds of V2 starting to ramp, while in a static transient it held its dc level. The ramp drags the common source of the comparator's PMOS pair, and the gate capacitance of the held input couples that slope into the held node, about 85 pA that R turns into the lift. The statics run now reads the held node at the trip of its forced ramp, and the model adds that lift, scaled to its own slope, to the threshold.
+
+## Planted fault: the comparator's bias diode drawn two units wide
+
+The fault comparator_diode_doubled draws the comparator's bias diode 2 um wide instead of one 1 um unit, so every tail of the comparator mirrors half the sink current. `signoff sim signoff/cuatick.toml comparator model --corner tt --samples 0` on a copy of commit 084fddf with the patch applied read delays of 206.3 ns and 215.7 ns against 128.8 ns and 130.2 ns, and comparator_delay missed at 1.47% of the half period. The model took the new delays from its own block runs and still matched the whole timer within 0.0092%, so the fault moves a parameter of the model, not its agreement.

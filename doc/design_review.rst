@@ -38,7 +38,7 @@ Findings on the plan
    * - R5
      - The test logic's leakage was missing from the power budget, and a bench running the logic in d_cosim cannot see it.
      - high
-     - The logic is budgeted at 48 nW. The power bench includes the routed netlist from the flow, held in reset with TCLK idle, and the flow places sg13g2_fill cells only. The routed logic (272 cells) read 47.9 nW at tt in `signoff sim` at commit 4a671c1.
+     - The logic is budgeted at 48 nW. The power bench includes the routed netlist from the flow, held in reset with TCLK idle, and the flow places sg13g2_fill cells only. The routed logic (272 cells) read 47.9 nW at tt in `signoff sim` at commit 4a671c1, and the whole timer 464.7 nW in the CI run on commit 44eeeb5.
      - power bench (row power_typ)
    * - R6
      - A nanoamp reference settling in about 55 us at tt takes 83 to 100 us at the slow corner, against the 60 us row.
@@ -48,8 +48,8 @@ Findings on the plan
    * - R7
      - The offset sensitivity of test mode is 40 counts per mV at tt, and 28 to 53 over the corners, not 50.
      - low
-     - The sensitivity and its spread are stated per corner.
-     - the datasheet's test-mode table, which is not written yet and is listed as pending
+     - The model prints the sensitivity at each corner from its own half periods (testmode_counts_per_mv): 40.2, 58.8 and 26.1 counts per mV at tt, slow and fast in the CI run on commit 44eeeb5.
+     - the datasheet's test-mode table; its screen limit on NA − NB is not derived yet and is listed as pending
    * - R8
      - With the input ramping at 13 mV/us, a 100 ns delay leaves only 1.3 mV of overdrive, and a high-gain first stage takes 0.2 to 0.3 us.
      - medium
@@ -139,8 +139,8 @@ Findings on the first circuit and the revised plan
    * - R17
      - The loop delay is more than the comparator's own delay.
      - medium
-     - Taken up by the period model.
-     - row model_period, which is not built yet and is listed as pending
+     - The period model adds the phase block's delay, the charge the ramp node hands to its capacitor at the swap, the switch drives and the held node's lift by the ramp, each measured by a block run at the corner. It matched the timer within 0.0077%, 0.050% and 0.052% at tt, slow and fast in the CI run on commit 44eeeb5.
+     - row model_period at every corner
    * - R18
      - The crossings of the specification's ranges had not been run.
      - medium
@@ -169,7 +169,7 @@ Findings on the first circuit and the revised plan
    * - R23
      - CI would overrun 30 minutes.
      - medium
-     - The power split, transients that end after their last edge (periods 4 and 5 in the period, tempco and supply benches), a comparator bench that no longer sweeps across the fold in dc, capacitance-only extraction, the test-mode runs started first, and the two configurations run side by side. CI took 1660 s on commit a0bb8aa. The testmode bench now pauses before TEST rises, takes periods 3 and 4, and runs on only until its frame must be out, so its longest run took 616 s instead of about 870 s, and CI took 1362 s on commit 2b5283a.
+     - The power split, transients that end after their last edge (periods 4 and 5 in the period, tempco and supply benches), a comparator bench that no longer sweeps across the fold in dc, capacitance-only extraction, the test-mode runs started first, and the two configurations run side by side. CI took 1660 s on commit a0bb8aa. The testmode bench now pauses before TEST rises, takes periods 3 and 4, and runs on only until its frame must be out, so its longest run took 616 s instead of about 870 s, and CI took 1362 s on commit 2b5283a. With the logic's flow and the model bench added, CI took 1344 s on commit 44eeeb5.
      - CI's time, which .ci/run prints
    * - R24
      - Offset, delay and current targets did not close together.

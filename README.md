@@ -24,7 +24,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and t
 
 ## Results
 
-The figures below are those that `signoff run` printed when `.ci/run` ran on a fresh clone of commit 2b5283a. Corner tt is typical at 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with wcs passives, and fast is ff at 1.32 V and 70 C with bcs passives. The timing core (comparator, source pair, switches and capacitors with the wires between them) ran as its drawn and extracted netlist in every row. The bias, the resistor and the phase block ran as schematics with floorplan wire loads on the nets between the blocks, which is why signoff calls the rows of the whole timer "met on the schematic". The margin is the distance from the worst figure to the limit.
+The figures below are those that `signoff run` printed when `.ci/run` ran on a fresh clone of commit 44eeeb5. Corner tt is typical at 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with wcs passives, and fast is ff at 1.32 V and 70 C with bcs passives. The timing core (comparator, source pair, switches and capacitors with the wires between them) ran as its drawn and extracted netlist in every row. The bias, the resistor and the phase block ran as schematics with floorplan wire loads on the nets between the blocks, which is why signoff calls the rows of the whole timer "met on the schematic". The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | tt | slow | fast | Worst, margin | Status |
 |---|---|---|---|---|---|---|
@@ -35,14 +35,17 @@ The figures below are those that `signoff run` printed when `.ci/run` ran on a f
 | change over 1.08 V to 1.32 V at 27 C (%) | at most 0.5 | 0.104 | 0.121 | 0.127 | 0.127 at fast, 0.37 | met |
 | period sigma/mean over 30 mismatch samples | at most 0.003 | 0.00235 | | | 0.00235, 0.00065 | met |
 | fourth period against the final one (%) | at most 1 | 3.5e-14 | 2.7e-4 | 2.1e-4 | 2.7e-4 at slow, 1.0 | met |
-| power, test logic in reset (nW) | at most 500 at tt | 455.9 | | | 455.9, 44.1 | met |
+| power, routed test logic in reset (nW) | at most 500 at tt | 464.7 | | | 464.7, 35.3 | met |
 | test-mode count error (counts) | at most 3 | 0 | 0.684 | 0.501 | 0.684 at slow, 2.32 | met |
 | test-mode count error on three mismatch samples (counts) | at most 3 | 0.555, 0.097, 0.725 | | | 0.725 on sample 3, 2.28 | met |
 | comparator delay (% of the half period) | at most 1 | 0.885 | 0.992 | 0.788 | 0.992 at slow, 0.008 | met |
 | bias settling after EN (us) | at most 60 | 23.12 | 27.38 | 19.97 | 27.38 at slow, 32.6 | met |
+| model period against the timer (%) | at most 0.5 | 0.0077 | 0.050 | 0.052 | 0.052 at fast, 0.45 | met |
+| Allan deviation at 1 s, model estimate from .noise (ppm) | at most 50 (stretch) | 15.1 | 20.0 | 11.2 | 20.0 at slow, 30.0 | met |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
+| routed test logic: slack at slow, slack at fast (ns), violations | at least 0, at least 0, 0 | 0.394, 0.133, 0 | | | 0.133 at fast (hold) | met |
 
-The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same CI run:
+The configuration of the whole timer, signoff/cuatick.toml, ended in SIGNOFF PASS, with its three planted faults caught (startup_injector_grounded by bias_startup, comparator_diode_doubled by comparator_delay, short_settle_wait by logic_failures). The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same CI run and ended in SIGNOFF OPEN:
 
 | Check or row | Limit | Figure | Status |
 |---|---|---|---|
@@ -52,21 +55,15 @@ The drawn core's own configuration, signoff/cuatick_timing.toml, ran in the same
 | comparator offset sigma, 30 samples at tt (mV) | at most 6 | 10.07 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. Both configurations ended in SIGNOFF OPEN, and CI took 1362 s on this machine's 8 cores. The commits after 2b5283a change only the layout script's arithmetic (the GDS is the same, by KLayout's LayoutDiff), the fault patch's hunk header and the documents. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF; the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values; period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The model, its Allan deviation and the second circuit fault are not built yet, and the datasheet (doc/datasheet.md) lacks what needs the model. They, the open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons.
-
-The place-and-route flow of the test logic was added after that CI run, and no CI run has judged it yet. `signoff sim signoff/cuatick.toml flow` at commit 4a671c1 printed the figures below, and `signoff sim signoff/cuatick.toml power --corner tt --samples 0` at the same commit read 464.7 nW with the routed logic (47.9 nW of it), against 455.9 nW with the synthesised logic above.
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| worst setup or hold slack at slow, 5% derate (ns) | at least 0 | 0.3935 (hold; setup 47.61) | met |
-| worst setup or hold slack at fast, 5% derate (ns) | at least 0 | 0.1334 (hold; setup 48.22) | met |
-| route DRC, KLayout DRC, antenna, unrouted and placement errors | 0 | 0 | met |
+CI took 1344 s on this machine's 8 cores. The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF, and the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values. period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The open row above, the comparator delay at two crossings of the specification's ranges (doc/crossings.md) and the datasheet's screen limit on NA − NB are listed in signoff/pending with their reasons. The model and its figures are described in doc/model.md.
 
 ## Use
 
 `make sim` runs the period and power benches at the typical corner and prints their figures. `make test` builds the test logic, places and routes it (`make flow`), draws the timing core, runs the tests of the benches' own measurements, and then runs `signoff run` on both configurations in signoff/: cuatick.toml for the whole timer and cuatick_timing.toml for the drawn core alone. `make test` is the project's test command, and `.ci/run` calls it and prints how long it took.
 
 `make flow` runs the kit's stock OpenROAD-flow-scripts flow (`FLOW_HOME`, platform ihp-sg13g2) on the test logic into build/flow, about a minute on three cores, and converts the routed netlist to SPICE for the power bench.
+
+`python3 doc/datasheet_plots.py build/signoff/cuatick/spec LABEL` redraws the datasheet's curves from the run folders of a `signoff run` of cuatick.toml, with LABEL naming that run.
 
 Three targets are run by hand and are not part of CI. `make modes` runs the mode changes (the supply rising with EN high at every corner, EN dropped in each phase, TEST raised and dropped in both phases of a frame, and TEST high with TCLK idle). `make crossings` runs the bias, comparator and period benches at the four crossings of the specification's ranges listed in doc/crossings.md. `make comparator-mc` runs the comparator's trip search on 200 mismatch samples of the drawn core.
 

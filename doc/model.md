@@ -59,6 +59,8 @@ The swap run opens the loop at COMP. The core's comparator drives a copy of the 
 | at 1 s: comparator, resistor, sources alone (ppm) | 6.9, 2.2, 9.7 | 7.8, 3.0, 12.2 | 5.2, 2.3, 8.2 |
 | bench run, wall and CPU (s) | 83, 140 | 69, 116 | 92, 131 |
 
+The CI run on commit 44eeeb5 printed the same figures. It also printed testmode_counts_per_mv, the change of NA − NB for each millivolt of comparator offset, which the model takes from its own half periods with the offset moved by 0.1 mV in both phases: 40.2, 58.8 and 26.1 counts at tt, slow and fast.
+
 The whole timer's transient (bench/period.spice) takes most of each run, 63 s to 87 s, and runs beside the block runs, which take 40 s to 56 s together. Leakage is left out of the table because its split from the source current is not clean. With the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
 
 ## Allan deviation

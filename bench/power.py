@@ -10,10 +10,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from command_bench import environment, write_spiceinit  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {"timer_nw": ROOT / "bench" / "power.spice", "logic_nw": ROOT / "bench" / "power_logic.spice"}
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?\s*$|no such vector", re.I | re.M)
 
 
@@ -52,15 +54,11 @@ def simulate(name, text, folder):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"]
-        kit = Path(os.environ["PDK_ROOT"])
+        folder, header, netlist, vdd, kit = environment()
     except KeyError as missing:
         print(f"power: {missing} is not set", file=sys.stderr)
         return 1
-    models = kit / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {models / name}" for name in OSDI)]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder, kit)
 
     try:
         timer = simulate("timer_nw", compose(DECKS["timer_nw"], header, netlist, vdd), folder)

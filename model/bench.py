@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cuatick_model as model  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "bench")]
+import cuatick_model as model  # noqa: E402
+from command_bench import environment, write_spiceinit  # noqa: E402
+
 # The statics runs start some sweeps from a transient operating point after gmin and source stepping
 # have failed, so those warnings pass, and statics() checks that the bias came up.
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|^(?!warning).*failed!?\s*$"
@@ -138,15 +138,11 @@ def statics(log, folder, suffix):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"]
-        kit = Path(os.environ["PDK_ROOT"])
+        folder, header, netlist, vdd, kit = environment()
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
-    models = kit / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {models / name}" for name in OSDI)]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder, kit)
     seconds = {}
     timer = None
 

@@ -44,34 +44,31 @@ def finish(figure, path, label):
     plt.close(figure)
 
 
-def temperature(run, label):
+def change(logs, values, reference, quantity, unit, name, label, suffix=""):
+    """Frequency change against the value at position reference, one curve for each corner."""
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    for corner in CORNERS:
-        periods = echoed(run / "tempco" / corner / "run.log", "period_us")
-        if len(periods) != len(TEMPERATURES):
-            raise ValueError(f"tempco {corner}: {len(periods)} periods, not {len(TEMPERATURES)}")
-        order = np.argsort(TEMPERATURES)
-        change = 100 * (periods[0] / np.array(periods) - 1)
-        axis.plot(np.array(TEMPERATURES)[order], change[order], "o-", label=corner)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("frequency change from 27 C (%)")
+    order = np.argsort(values)
+    for corner, log in zip(CORNERS, logs):
+        periods = np.array(echoed(log, "period_us"))
+        if len(periods) != len(values):
+            raise ValueError(f"{log}: {len(periods)} periods, not {len(values)}")
+        changes = 100 * (periods[reference] / periods - 1)
+        axis.plot(np.array(values)[order], changes[order], "o-", label=corner + suffix)
+    axis.set_xlabel(f"{quantity} ({unit})")
+    axis.set_ylabel(f"frequency change from {values[reference]:g} {unit} (%)")
     axis.grid(alpha=0.3)
     axis.legend()
-    finish(figure, OUT / "frequency_temperature.png", label)
+    finish(figure, OUT / name, label)
+
+
+def temperature(run, label):
+    logs = [run / "tempco" / corner / "run.log" for corner in CORNERS]
+    change(logs, TEMPERATURES, 0, "temperature", "C", "frequency_temperature.png", label)
 
 
 def supply(run, label):
-    figure, axis = plt.subplots(figsize=(5, 3.4))
-    for corner in CORNERS:
-        periods = np.array(echoed(run / "supply" / f"{corner}_temp_27" / "run.log", "period_us"))
-        if len(periods) != len(SUPPLIES):
-            raise ValueError(f"supply {corner}: {len(periods)} periods, not {len(SUPPLIES)}")
-        axis.plot(SUPPLIES, 100 * (periods[1] / periods - 1), "o-", label=f"{corner}, 27 C")
-    axis.set_xlabel("supply (V)")
-    axis.set_ylabel("frequency change from 1.2 V (%)")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    finish(figure, OUT / "frequency_supply.png", label)
+    logs = [run / "supply" / f"{corner}_temp_27" / "run.log" for corner in CORNERS]
+    change(logs, SUPPLIES, 1, "supply", "V", "frequency_supply.png", label, suffix=", 27 C")
 
 
 def mismatch(run, label):

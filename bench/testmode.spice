@@ -1,7 +1,8 @@
 cuatick test-mode counts against the half periods of normal mode
 .include ../spice/cuatick_core.spice
 
-.param vdd=1.2
+.param vdd=1.2 test_rise=200u
+.csparam test_rise={test_rise}
 vdd vdd 0 {vdd}
 
 * the logic runs in Icarus, compiled by make logic
@@ -15,7 +16,7 @@ vdd vdd 0 {vdd}
 
 * normal mode from enable, then test mode on the same devices
 ven en_source 0 pwl(0 0 2u 0 2.005u {vdd})
-vtest test_source 0 pwl(0 0 200u 0 200.005u {vdd})
+vtest test_source 0 pwl(0 0 {test_rise} 0 {test_rise + 5n} {vdd})
 ren en_source en 1k
 rtest test_source test 1k
 
@@ -31,7 +32,8 @@ cclk clk 0 20f
 .control
 save v(vdd) v(clk)
 * pause before TEST rises, take the normal-mode half periods, then run only until the frame is out
-stop when time > 196u
+let pause = test_rise - 4u
+stop when time > $&pause
 tran 20n 1200u 0 40n
 let threshold = v(vdd)[0] / 2
 
@@ -52,7 +54,7 @@ echo "t1_us = $&t1_us"
 * The frame takes the 125 us wait after reset, about 34 test-mode ramps (a half period
 * and the 1 us TRIP each) and the 2 us shift; 1.5 us a ramp leaves about two ramps spare.
 * A frame still unfinished here leaves SYNC low, and the post script then prints no figure.
-let frame_end = 200u + 135u + 34 * ((t0 + t1) / 2 + 1.5u)
+let frame_end = test_rise + 135u + 34 * ((t0 + t1) / 2 + 1.5u)
 let frame_end_us = frame_end * 1e6
 echo "frame_end_us = $&frame_end_us"
 delete all

@@ -55,7 +55,7 @@ The configuration of the whole timer, signoff/cuatick.toml, ended in SIGNOFF PAS
 | comparator offset sigma, 30 samples at tt (mV) | at most 6 | 10.07 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-CI took 1344 s on this machine's 8 cores. The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF, and the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values. period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The open row above, the comparator delay at two crossings of the specification's ranges (doc/crossings.md) and the datasheet's screen limit on NA − NB are listed in signoff/pending with their reasons. The model and its figures are described in doc/model.md.
+CI took 1344 s on this machine's 8 cores. A second CI run on commit 14d89f6, after the power and model benches came to share their setup and the testmode bench's TEST edge became one parameter, printed the same figures and verdicts and took 1432 s. The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF, and the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values. period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The open row above, the comparator delay at two crossings of the specification's ranges (doc/crossings.md) and the datasheet's screen limit on NA − NB are listed in signoff/pending with their reasons. The model and its figures are described in doc/model.md.
 
 ## Use
 

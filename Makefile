@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all logic flow layout picture measures sim modes comparator-mc crossings test clean
+.PHONY: all logic flow layout picture measures sim modes comparator-mc matching-mc crossings test clean
 
 all: logic
 
@@ -49,6 +49,10 @@ modes: logic layout
 # the comparator's offset over 200 mismatch samples of the extracted core
 comparator-mc: layout
 	$(SIGNOFF) sim signoff/cuatick_timing.toml comparator --corner tt --samples 200 --out build/signoff/comparator_mc
+
+# alpha and beta over 200 mismatch samples of the extracted core, which bound the screen limit's dies
+matching-mc: layout
+	$(SIGNOFF) sim $(OUTSIDE) matching --corner tt --samples 200 --out build/signoff/matching_mc
 
 crossings: logic layout
 	$(SIGNOFF) sim $(OUTSIDE) bias comparator period --corner slow_cold,fast_hot_low,ff_wcs,ss_bcs --samples 0 --out build/signoff/crossings

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +37,16 @@ let comp_rise_ns = (edge_a1 - edge_a0) * 1e9 / 0.8
 let comp_fall_ns = (edge_b1 - edge_b0) * 1e9 / 0.8
 print comp_rise_ns comp_fall_ns
 """
+
+
+# The screen limit on NA - NB keeps the drift that mismatch and offset add over 0 to 70 C within
+# 0.1% of the period, a twentieth of the drift limit. alpha and beta are bounded at four times their
+# sigma over 200 mismatch samples of the extracted core at tt (make matching-mc), 0.0139% and 0.331%.
+SCREEN_TEMPERATURES = (0.0, 27.0, 70.0)
+TESTER_TEMPERATURE = 27.0
+DRIFT_BUDGET = 1e-3
+ALPHA_BOUND = 4 * 0.000139
+BETA_BOUND = 4 * 0.00331
 
 
 class Failed(Exception):
@@ -118,6 +130,9 @@ def statics(log, folder, suffix):
     if len(found) != 1:
         raise Failed(f"statics{suffix}: no threshold line")
     rt, hold, current = (float(value) for value in found[0])
+    gain = re.findall(rf"(?m)^source_gain ({NUMBER})\s*$", log)
+    if len(gain) != 1 or not 1 < float(gain[0]) < 100:
+        raise Failed(f"statics{suffix}: no source gain, or one outside 1/V to 100/V")
     closed = columns(folder / f"closed{suffix}.txt", 2)
     opened = columns(folder / f"open{suffix}.txt", 2)
     ramps = columns(folder / f"ramps{suffix}.txt", 6)
@@ -131,14 +146,96 @@ def statics(log, folder, suffix):
     ramp = model.Ramp(volts=opened[:, 0], source=opened[:, 1], leakage=opened[:, 1] - closed[:, 1],
                       cap_volts=levels, node=node, capacitor=total - node)
     window = (ramps[:, 0] > 1.1e-6) & (ramps[:, 0] < 19e-6)
-    return {"resistor": rt / current, "hold_current": current, "hold_switch": (hold - rt) / current,
+    return {"resistor": rt / current, "hold_current": current, "source_gain": float(gain[0]), "hold_switch": (hold - rt) / current,
             "hold_level": hold, "ramp": ramp, "forced_slope": float(np.median(np.gradient(ramps[window, 1], ramps[window, 0]))),
             "ramp_volts": ramps[window, 1], "held_volts": ramps[window, 5]}
+
+
+@dataclass
+class Blocks:
+    """What the block runs at one temperature give the model."""
+
+    phase0: model.Side
+    phase1: model.Side
+    side0: dict
+    offset: float
+    delay_rise: float
+    delay_fall: float
+    lag: float
+
+    @property
+    def temperature(self):
+        return model.Temperature(self.phase0, self.phase1, self.side0["source_gain"])
+
+
+def header_at(header, folder, celsius):
+    """signoff's header with its temperature replaced."""
+    text = Path(header).read_text()
+    if len(re.findall(r"(?m)^\.temp\s", text)) != 1:
+        raise Failed("the header has no single .temp line")
+    path = folder / f"header_{celsius:g}c.spice"
+    path.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {celsius:g}", text))
+    return str(path)
+
+
+def blocks(header, netlist, vdd, folder, seconds, tag=""):
+    """Both phases from the statics, comparator and swap runs under one header."""
+    deck = ROOT / "model/statics.spice"
+    logs = []
+    for number in (0, 1):
+        text = compose(deck, header, netlist, {"vdd": vdd}, mirror=number == 1)
+        for name in ("closed", "open", "ramps"):
+            text = text.replace(f" {name}.txt", f" {name}{number}{tag}.txt")
+        logs.append(simulate(f"statics{number}{tag}", text, folder, seconds))
+    side0, side1 = statics(logs[0], folder, f"0{tag}"), statics(logs[1], folder, f"1{tag}")
+    comparator = simulate(f"comparator{tag}", compose(ROOT / "bench/comparator.spice", header, netlist, {"vdd": vdd}),
+                          folder, seconds)
+    offset = figure(comparator, "offset_mv", f"comparator{tag}") * 1e-3
+    delay_rise = figure(comparator, "delay_rise_ns", f"comparator{tag}") * 1e-9
+    delay_fall = figure(comparator, "delay_fall_ns", f"comparator{tag}") * 1e-9
+    edge = (figure(comparator, "comp_rise_ns", f"comparator{tag}") + figure(comparator, "comp_fall_ns", f"comparator{tag}")) / 2
+
+    # The ramp drags the input pair's common source, whose gate capacitance on the held side then
+    # lifts the held node above its dc level, read at the trip of the forced ramp and per V/s.
+    couplings = []
+    for side, trip in ((side0, offset), (side1, -offset)):
+        lifted = np.interp(side["hold_level"] + trip, side["ramp_volts"], side["held_volts"])
+        couplings.append((lifted - side["hold_level"]) / side["forced_slope"])
+
+    # S1 and S3 are the same stack at the same voltage and current at a decision, as are S2 and S4
+    phase0 = model.Side(ramp=side0["ramp"], hold_current=side0["hold_current"], resistor=side0["resistor"],
+                        hold_switch=side0["hold_switch"], ramp_switch=side1["hold_switch"], offset=offset,
+                        hold_coupling=couplings[0],
+                        released=side1["hold_level"],
+                        comparator_delay=delay_rise, phase_delay=0.0, drive_delay=0.0)
+    phase1 = model.Side(ramp=side1["ramp"], hold_current=side1["hold_current"], resistor=side1["resistor"],
+                        hold_switch=side1["hold_switch"], ramp_switch=side0["hold_switch"], offset=-offset,
+                        hold_coupling=couplings[1],
+                        released=side0["hold_level"],
+                        comparator_delay=delay_fall, phase_delay=0.0, drive_delay=0.0)
+
+    # The swap run starts in phase 1 with C2 empty. Each COMP edge is placed where the core's own
+    # comparator should decide, so its kick lands on the old ramp node as in the loop, and the
+    # lag between the two is printed. A run that placed the edges at the core's own edges moved
+    # the drive delay by 0.03 ns at tt.
+    fall = phase1.ramp.time(phase1.start, phase1.threshold) + delay_fall
+    rise = fall + phase0.ramp_time + delay_rise
+    swap = simulate(f"swap{tag}", compose(ROOT / "model/swap.spice", header, netlist,
+                                          {"vdd": vdd, "t_fall": f"{fall:.6e}", "t_rise": f"{rise:.6e}",
+                                           "edge": f"{edge:.3f}n"}), folder, seconds)
+    lag = figure(swap, "comp_fall", f"swap{tag}") - figure(swap, "core_fall", f"swap{tag}")
+    for side, comp, gate, sample, volts in ((phase0, "comp_fall", "gate_a", "sample_a", "v1_sample"),
+                                           (phase1, "comp_rise", "gate_b", "sample_b", "v2_sample")):
+        began = model.effective_start(side.ramp, side.start, figure(swap, sample, f"swap{tag}"), figure(swap, volts, f"swap{tag}"))
+        side.phase_delay = figure(swap, gate, f"swap{tag}") - figure(swap, comp, f"swap{tag}")
+        side.drive_delay = began - figure(swap, gate, f"swap{tag}") - side.sharing_delay
+    return Blocks(phase0, phase1, side0, offset, delay_rise, delay_fall, lag)
 
 
 def main():
     try:
         folder, header, netlist, vdd, kit = environment()
+        corner = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
@@ -150,55 +247,17 @@ def main():
         # the whole timer runs beside the blocks, on a second core
         timer = start("period", compose(ROOT / "bench/period.spice", header, netlist, {"vdd": vdd}), folder)
 
-        # blocks
-        deck = ROOT / "model/statics.spice"
-        log0 = simulate("statics0", compose(deck, header, netlist, {"vdd": vdd}).replace(" closed.txt", " closed0.txt")
-                        .replace(" open.txt", " open0.txt").replace(" ramps.txt", " ramps0.txt"), folder, seconds)
-        log1 = simulate("statics1", compose(deck, header, netlist, {"vdd": vdd}, mirror=True)
-                        .replace(" closed.txt", " closed1.txt").replace(" open.txt", " open1.txt")
-                        .replace(" ramps.txt", " ramps1.txt"), folder, seconds)
-        side0, side1 = statics(log0, folder, "0"), statics(log1, folder, "1")
-        comparator = simulate("comparator", compose(ROOT / "bench/comparator.spice", header, netlist, {"vdd": vdd}),
-                              folder, seconds)
-        offset = figure(comparator, "offset_mv", "comparator") * 1e-3
-        delay_rise = figure(comparator, "delay_rise_ns", "comparator") * 1e-9
-        delay_fall = figure(comparator, "delay_fall_ns", "comparator") * 1e-9
-        edge = (figure(comparator, "comp_rise_ns", "comparator") + figure(comparator, "comp_fall_ns", "comparator")) / 2
-
-        # The ramp drags the input pair's common source, whose gate capacitance on the held side then
-        # lifts the held node above its dc level, read at the trip of the forced ramp and per V/s.
-        couplings = []
-        for side, trip in ((side0, offset), (side1, -offset)):
-            lifted = np.interp(side["hold_level"] + trip, side["ramp_volts"], side["held_volts"])
-            couplings.append((lifted - side["hold_level"]) / side["forced_slope"])
-
-        # S1 and S3 are the same stack at the same voltage and current at a decision, as are S2 and S4
-        phase0 = model.Side(ramp=side0["ramp"], hold_current=side0["hold_current"], resistor=side0["resistor"],
-                            hold_switch=side0["hold_switch"], ramp_switch=side1["hold_switch"], offset=offset,
-                            hold_coupling=couplings[0],
-                            released=side1["hold_level"],
-                            comparator_delay=delay_rise, phase_delay=0.0, drive_delay=0.0)
-        phase1 = model.Side(ramp=side1["ramp"], hold_current=side1["hold_current"], resistor=side1["resistor"],
-                            hold_switch=side1["hold_switch"], ramp_switch=side0["hold_switch"], offset=-offset,
-                            hold_coupling=couplings[1],
-                            released=side0["hold_level"],
-                            comparator_delay=delay_fall, phase_delay=0.0, drive_delay=0.0)
-
-        # The swap run starts in phase 1 with C2 empty. Each COMP edge is placed where the core's own
-        # comparator should decide, so its kick lands on the old ramp node as in the loop, and the
-        # lag between the two is printed. A run that placed the edges at the core's own edges moved
-        # the drive delay by 0.03 ns at tt.
-        fall = phase1.ramp.time(phase1.start, phase1.threshold) + delay_fall
-        rise = fall + phase0.ramp_time + delay_rise
-        swap = simulate("swap", compose(ROOT / "model/swap.spice", header, netlist,
-                                        {"vdd": vdd, "t_fall": f"{fall:.6e}", "t_rise": f"{rise:.6e}",
-                                         "edge": f"{edge:.3f}n"}), folder, seconds)
-        lag = figure(swap, "comp_fall", "swap") - figure(swap, "core_fall", "swap")
-        for side, comp, gate, sample, volts in ((phase0, "comp_fall", "gate_a", "sample_a", "v1_sample"),
-                                               (phase1, "comp_rise", "gate_b", "sample_b", "v2_sample")):
-            began = model.effective_start(side.ramp, side.start, figure(swap, sample, "swap"), figure(swap, volts, "swap"))
-            side.phase_delay = figure(swap, gate, "swap") - figure(swap, comp, "swap")
-            side.drive_delay = began - figure(swap, gate, "swap") - side.sharing_delay
+        # blocks at the corner, and at the ends of the temperature range and the tester's temperature
+        # for the screen limit, on one more core
+        others = sorted(set(SCREEN_TEMPERATURES) - {corner})
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = {corner: pool.submit(blocks, header, netlist, vdd, folder, seconds)}
+            for celsius in others:
+                runs[celsius] = pool.submit(blocks, header_at(header, folder, celsius), netlist, vdd, folder, seconds,
+                                            f"_{celsius:g}c")
+            found = {celsius: run.result() for celsius, run in runs.items()}
+        here = found[corner]
+        phase0, phase1, side0, offset = here.phase0, here.phase1, here.side0, here.offset
 
         # noise of each block on its own, at the corner
         load = side0["hold_level"] / side0["hold_current"]
@@ -213,8 +272,7 @@ def main():
                             common=np.maximum((source1 + source2 - difference) / 2, 0))
 
         # the kit's poly resistors must make thermal noise, or the estimate misses a term
-        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        thermal = 4 * 1.380649e-23 * kelvin * side0["resistor"]
+        thermal = 4 * 1.380649e-23 * (corner + 273.15) * side0["resistor"]
         resistor_noise = float(noise.at(noise.resistor, 1e3)) / thermal
         if resistor_noise < 0.5:
             raise Failed(f"noise: the resistor makes {resistor_noise:.2f} of its thermal noise")
@@ -230,6 +288,12 @@ def main():
         return 1
 
     predicted = model.period(phase0, phase1) * 1e6
+
+    # screen limit on NA - NB, read at the tester's temperature, over offsets up to half the threshold
+    temperatures = {celsius: found[celsius].temperature for celsius in SCREEN_TEMPERATURES}
+    periods = {celsius: model.period(point.phase0, point.phase1) for celsius, point in temperatures.items()}
+    span = 0.5 * min(min(point.phase0.threshold, point.phase1.threshold) for point in temperatures.values())
+    screen = model.screen_limit(temperatures, TESTER_TEMPERATURE, ALPHA_BOUND, BETA_BOUND, DRIFT_BUDGET, span)
 
     # Allan deviation from a seeded sequence of 2^21 periods, about a minute of the clock
     averaging = [scale * 10.0 ** power for power in range(-3, 2) for scale in (1, 2, 5) if scale * 10.0 ** power <= 10]
@@ -253,8 +317,8 @@ def main():
         "leakage_pa": float(np.interp(phase0.threshold, phase0.ramp.volts, phase0.ramp.leakage)) * 1e12,
         "switch_s3_kohm": phase1.hold_switch / 1e3, "switch_s4_kohm": phase0.hold_switch / 1e3,
         "offset_mv": offset * 1e3,
-        "delay_rise_ns": delay_rise * 1e9, "delay_fall_ns": delay_fall * 1e9,
-        "swap_lag_ns": lag * 1e9,
+        "delay_rise_ns": here.delay_rise * 1e9, "delay_fall_ns": here.delay_fall * 1e9,
+        "swap_lag_ns": here.lag * 1e9,
         "phase_delay_0_ns": phase0.phase_delay * 1e9, "phase_delay_1_ns": phase1.phase_delay * 1e9,
         "sharing_delay_0_ns": phase0.sharing_delay * 1e9, "sharing_delay_1_ns": phase1.sharing_delay * 1e9,
         "drive_delay_0_ns": phase0.drive_delay * 1e9, "drive_delay_1_ns": phase1.drive_delay * 1e9,
@@ -269,6 +333,11 @@ def main():
         "timer_t0_us": t0_us, "timer_period_us": period_us,
         "period_error_pct": abs(predicted - period_us) / period_us * 100,
         "testmode_counts_per_mv": model.testmode_counts_per_mv(phase0, phase1),
+        "source_gain_per_v": side0["source_gain"],
+        "model_drift_pct": max(abs(periods[celsius] / periods[TESTER_TEMPERATURE] - 1) for celsius in periods) * 100,
+        "screen_limit_counts": screen.limit_counts,
+        "screen_offset_mv": screen.offset * 1e3, "screen_alpha_pct": screen.alpha * 100,
+        "screen_beta_pct": screen.beta * 100, "screen_bounded": int(screen.bounded),
         "resistor_noise_ratio": resistor_noise,
         "comparator_noise_uv_1hz": float(np.sqrt(noise.at(noise.comparator, 1.0))) * 1e6,
         "allan_1ms_ppm": whole[1e-3] * 1e6, "allan_10ms_ppm": whole[1e-2] * 1e6, "allan_100ms_ppm": whole[0.1] * 1e6,

@@ -102,6 +102,86 @@ def testmode_counts_per_mv(phase0, phase1, tclk_hz=16.384e6, ramps=16):
     return ramps * tclk_hz * offset_sensitivity(phase0, phase1) * 1e-3
 
 
+def testmode_counts(phase0, phase1, tclk_hz=16.384e6, ramps=16):
+    """NA - NB, the two half periods counted over 16 ramps of TCLK each."""
+    return ramps * tclk_hz * (phase0.half_period - phase1.half_period)
+
+
+def die(phase0, phase1, alpha=0.0, beta=0.0, offset=0.0):
+    """The phases of a die with C1 = C(1+alpha), C2 = C(1-alpha), I1 = I(1-beta), I2 = I(1+beta)
+    and its comparator offset moved by offset."""
+
+    def scaled(side, capacitor, ramp, hold, shift):
+        curves = replace(side.ramp, capacitor=side.ramp.capacitor * capacitor, source=side.ramp.source * ramp)
+        return replace(side, ramp=curves, hold_current=side.hold_current * hold,
+                       released=side.released * ramp, offset=side.offset + shift)
+
+    return (scaled(phase0, 1 + alpha, 1 - beta, 1 + beta, offset),
+            scaled(phase1, 1 - alpha, 1 + beta, 1 - beta, -offset))
+
+
+@dataclass
+class Temperature:
+    """Both phases at one temperature, with the source pair's gm/I, which scales a threshold mismatch into beta."""
+
+    phase0: Side
+    phase1: Side
+    source_gain: float
+
+
+def residue_drift(temperatures, reference, alpha, beta, offset):
+    """The change that mismatch and offset make to the period's drift from the reference temperature.
+
+    alpha and offset hold over temperature, while beta follows the sources' gm/I as a threshold
+    mismatch does.
+    """
+    base = temperatures[reference]
+    nominal = {celsius: period(point.phase0, point.phase1) for celsius, point in temperatures.items()}
+    moved = {celsius: period(*die(point.phase0, point.phase1, alpha, beta * point.source_gain / base.source_gain, offset))
+             for celsius, point in temperatures.items()}
+    return max(abs(moved[celsius] / moved[reference] - nominal[celsius] / nominal[reference]) for celsius in temperatures)
+
+
+@dataclass
+class Screen:
+    limit_counts: float       # |NA - NB| at the reference temperature
+    alpha: float              # the die that sets the limit
+    beta: float
+    offset: float
+    bounded: bool             # False when the limit is the end of the offset span, short of the budget
+
+
+def screen_limit(temperatures, reference, alpha_bound, beta_bound, budget, span, steps=24, halvings=14):
+    """The largest |NA - NB| below which no die within the bounds on alpha and beta adds more than budget
+    to the drift over the temperatures. Offsets beyond span are not searched, so a die that reaches the
+    end of the span within the budget limits the screen there."""
+    point = temperatures[reference]
+    worst = None
+    for alpha in (-alpha_bound, 0.0, alpha_bound):
+        for beta in (-beta_bound, 0.0, beta_bound):
+            for sign in (-1.0, 1.0):
+                def excess(offset):
+                    return residue_drift(temperatures, reference, alpha, beta, sign * offset) - budget
+
+                # the first offset out from zero at which the drift reaches the budget
+                grid = np.linspace(0, span, steps + 1)
+                above = next((index for index, offset in enumerate(grid) if excess(offset) > 0), None)
+                if above is None:
+                    found = Screen(0.0, alpha, beta, sign * span, False)
+                elif above == 0:
+                    found = Screen(0.0, alpha, beta, 0.0, True)
+                else:
+                    low, high = grid[above - 1], grid[above]
+                    for _ in range(halvings):
+                        middle = 0.5 * (low + high)
+                        low, high = (low, middle) if excess(middle) > 0 else (middle, high)
+                    found = Screen(0.0, alpha, beta, sign * low, True)
+                found.limit_counts = abs(testmode_counts(*die(point.phase0, point.phase1, alpha, beta, found.offset)))
+                if worst is None or found.limit_counts < worst.limit_counts:
+                    worst = found
+    return worst
+
+
 def first_order(phase0, phase1):
     """Equation (9) with the passives and currents at the middle of the ramp."""
     middle = 0.5 * phase0.threshold

@@ -10,7 +10,10 @@ ven en 0 {vdd}
 xbias vdd 0 en pbias pcas pbiasc cuatick_bias
 vsense rt rt_resistor 0
 xresistor rt_resistor 0 cuatick_resistor
-xdut vdd 0 en pbias pcas pbiasc rt s1 s2 s3 s4 s5 s6 comp v1 v2 cuatick_timing
+xdut vdd 0 en pbias_core pcas pbiasc rt s1 s2 s3 s4 s5 s6 comp v1 v2 cuatick_timing
+
+* moves the sources' gates for their gm/I, which scales a threshold mismatch into beta
+vshift pbias pbias_core 0
 
 * floorplan wire loads of the nets that leave the core
 cw_rt rt 0 40f
@@ -60,13 +63,25 @@ let v_hold = v(v2)
 let i_hold = i(vsense)
 echo "threshold $&v_rt $&v_hold $&i_hold"
 
+* gm/I of the source pair about the threshold operating point
+set i_hold = "$&i_hold"
+alter vshift dc = 1m
+op
+let i_strong = i(vsense)
+set i_strong = "$&i_strong"
+alter vshift dc = -1m
+op
+let source_gain = ($i_strong - i(vsense)) / 2m / $i_hold
+echo "source_gain $&source_gain"
+alter vshift dc = 0
+
 * ramp current with S1 closed and open
-dc vf1 0 0.3 0.01
+dc vf1 0 0.45 0.01
 let ramp_volts = v(v1)
 let ramp_closed = i(vf1)
 wrdata closed.txt ramp_closed
 alter vg1 dc = 0
-dc vf1 0 0.3 0.01
+dc vf1 0 0.45 0.01
 let ramp_open = i(vf1)
 wrdata open.txt ramp_open
 

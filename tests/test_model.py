@@ -65,6 +65,86 @@ class HalfPeriods(unittest.TestCase):
         self.assertAlmostEqual(moved / expected, 1, delta=0.1)
 
 
+class Mismatch(unittest.TestCase):
+    def test_beta_weighs_twice_alpha_in_the_counts(self):
+        # flat curves: t0 - t1 = 2RC(alpha + 2 beta), and a larger I2 lengthens t0
+        phase0, phase1 = side(flat_ramp()), side(flat_ramp())
+        scale = 16 * 16.384e6 * 2 * 4.005e6 * 3.81e-12
+        by_beta = model.testmode_counts(*model.die(phase0, phase1, beta=0.01))
+        by_alpha = model.testmode_counts(*model.die(phase0, phase1, alpha=0.01))
+        self.assertAlmostEqual(by_beta / (scale * 0.02), 1, delta=0.03)
+        self.assertAlmostEqual(by_alpha / (scale * 0.01), 1, delta=0.03)
+        self.assertLess(model.testmode_counts(*model.die(phase0, phase1, beta=-0.01)), 0)
+
+    def test_die_leaves_the_nominal_phases_alone(self):
+        phase0, phase1 = side(flat_ramp()), side(flat_ramp())
+        model.die(phase0, phase1, alpha=0.01, beta=0.01, offset=5e-3)
+        self.assertEqual((phase0.offset, phase0.hold_current, float(phase0.ramp.capacitor[0])), (0.0, 50e-9, 3.8e-12))
+
+
+def temperatures(resistors, gains=(1.0, 1.0, 1.0)):
+    """Flat curves at 0, 27 and 70 C with the given resistors and source gains."""
+    found = {}
+    for celsius, resistor, gain in zip((0.0, 27.0, 70.0), resistors, gains):
+        phase0, phase1 = side(flat_ramp()), side(flat_ramp())
+        phase0.resistor = phase1.resistor = resistor
+        found[celsius] = model.Temperature(phase0, phase1, gain)
+    return found
+
+
+class Residue(unittest.TestCase):
+    def test_offset_term_follows_the_threshold(self):
+        # (Vos/IR)(alpha + beta) is 0.1 x 0.02 at 27 C and 0.0909 x 0.02 at 70 C, with IR 0.2 V and 0.22 V
+        points = temperatures((4e6, 4e6, 4.4e6))
+        drift = model.residue_drift(points, 27.0, 0.01, 0.01, 20e-3)
+        self.assertAlmostEqual(drift / (0.02 * (0.1 - 0.02 / 0.22)), 1, delta=0.1)
+
+    def test_the_worst_temperature_counts_in_either_order(self):
+        hot = model.residue_drift(temperatures((4e6, 4e6, 4.4e6)), 27.0, 0.01, 0.01, 20e-3)
+        cold = model.residue_drift(temperatures((4.4e6, 4e6, 4e6)), 27.0, 0.01, 0.01, 20e-3)
+        self.assertAlmostEqual(hot / cold, 1, delta=1e-3)
+        both = model.residue_drift(temperatures((4.2e6, 4e6, 4.4e6)), 27.0, 0.01, 0.01, 20e-3)
+        self.assertAlmostEqual(both / hot, 1, delta=1e-3)
+
+    def test_beta_follows_the_source_gain(self):
+        # beta doubles at 70 C, so (Vos/IR) beta + 2 beta^2 goes from 0.0012 to 0.0028
+        points = temperatures((4e6, 4e6, 4e6), gains=(1.0, 1.0, 2.0))
+        self.assertAlmostEqual(model.residue_drift(points, 27.0, 0.0, 0.01, 20e-3) / 1.6e-3, 1, delta=0.05)
+        self.assertLess(model.residue_drift(points, 27.0, 0.01, 0.0, 20e-3), 1e-6)
+
+
+class ScreenLimit(unittest.TestCase):
+    def test_the_limiting_die_sits_at_the_budget(self):
+        points = temperatures((4e6, 4e6, 4.4e6))
+        screen = model.screen_limit(points, 27.0, 0.001, 0.01, 1e-4, span=0.1)
+        self.assertTrue(screen.bounded)
+        drift = model.residue_drift(points, 27.0, screen.alpha, screen.beta, screen.offset)
+        self.assertAlmostEqual(drift / 1e-4, 1, delta=0.01)
+        point = points[27.0]
+        reading = model.testmode_counts(*model.die(point.phase0, point.phase1, screen.alpha, screen.beta, screen.offset))
+        self.assertAlmostEqual(abs(reading), screen.limit_counts)
+
+        # no die within the bounds reads less and exceeds the budget
+        for alpha in (-0.001, 0.001):
+            for beta in (-0.01, 0.01):
+                for offset in np.linspace(-0.1, 0.1, 41):
+                    die = model.die(point.phase0, point.phase1, alpha, beta, offset)
+                    if abs(model.testmode_counts(*die)) < 0.99 * screen.limit_counts:
+                        self.assertLess(model.residue_drift(points, 27.0, alpha, beta, offset), 1e-4)
+
+    def test_a_larger_budget_widens_the_limit(self):
+        points = temperatures((4e6, 4e6, 4.4e6))
+        narrow = model.screen_limit(points, 27.0, 0.001, 0.01, 1e-4, span=0.1)
+        wide = model.screen_limit(points, 27.0, 0.001, 0.01, 2e-4, span=0.1)
+        self.assertGreater(wide.limit_counts / narrow.limit_counts, 1.5)
+
+    def test_a_budget_out_of_reach_stops_at_the_span(self):
+        points = temperatures((4e6, 4e6, 4.4e6))
+        screen = model.screen_limit(points, 27.0, 0.001, 0.01, 0.05, span=0.05)
+        self.assertFalse(screen.bounded)
+        self.assertAlmostEqual(abs(screen.offset), 0.05)
+
+
 class Noise(unittest.TestCase):
     def test_sequence_carries_its_spectrum(self):
         frequency = np.geomspace(1e-3, 1e7, 50)
@@ -90,6 +170,23 @@ class Bench(unittest.TestCase):
         self.assertIn("xdut vdd 0 en pbias pcas pbiasc rt s2 s1 s4 s3 s6 s5 comp v2 v1 cuatick_timing", text)
         self.assertNotIn("cuatick_timing.spice", text)
         self.assertTrue(text.rstrip().endswith(".param vdd=1.2\n.end"))
+
+    def test_header_takes_the_new_temperature(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text("* tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n")
+            moved = Path(bench.header_at(header, Path(folder), 70.0)).read_text()
+            self.assertEqual(moved, "* tt\n.option seed=1\n.temp 70\n.param vdd=1.2\n")
+            header.write_text("* tt\n.param vdd=1.2\n")
+            with self.assertRaises(bench.Failed):
+                bench.header_at(header, Path(folder), 0.0)
+
+    def test_statics_without_a_source_gain_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(bench.Failed):
+                bench.statics("threshold 0.19 0.192 5e-08\n", Path(folder), "0")
+            with self.assertRaises(bench.Failed):
+                bench.statics("threshold 0.19 0.192 5e-08\nsource_gain 0.001\n", Path(folder), "0")
 
     def test_a_missing_figure_fails(self):
         with self.assertRaises(bench.Failed):

@@ -48,8 +48,8 @@ Findings on the plan
    * - R7
      - The offset sensitivity of test mode is 40 counts per mV at tt, and 28 to 53 over the corners, not 50.
      - low
-     - The model prints the sensitivity at each corner from its own half periods (testmode_counts_per_mv): 40.2, 58.8 and 26.1 counts per mV at tt, slow and fast in the CI run on commit 44eeeb5.
-     - the datasheet's test-mode table; its screen limit on NA − NB is not derived yet and is listed as pending
+     - The model prints the sensitivity at each corner from its own half periods (testmode_counts_per_mv): 40.2, 58.8 and 26.1 counts per mV at tt, slow and fast in the CI run on commit 661cab6. The screen limit on NA − NB comes from the model's drift at 0 C and 70 C, not from a sensitivity.
+     - the datasheet's test-mode table and screen limit, from the model bench (screen_limit_counts)
    * - R8
      - With the input ramping at 13 mV/us, a 100 ns delay leaves only 1.3 mV of overdrive, and a high-gain first stage takes 0.2 to 0.3 us.
      - medium

@@ -24,7 +24,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the operating conditions and t
 
 ## Results
 
-The figures below are those that `signoff run` printed when `.ci/run` ran on a fresh clone of commit 44eeeb5. Corner tt is typical at 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with wcs passives, and fast is ff at 1.32 V and 70 C with bcs passives. The timing core (comparator, source pair, switches and capacitors with the wires between them) ran as its drawn and extracted netlist in every row. The bias, the resistor and the phase block ran as schematics with floorplan wire loads on the nets between the blocks, which is why signoff calls the rows of the whole timer "met on the schematic". The margin is the distance from the worst figure to the limit.
+The figures below are those that `signoff run` printed when `.ci/run` ran on a fresh clone of commit 661cab6. Corner tt is typical at 1.2 V and 27 C, slow is ss at 1.08 V and 0 C with wcs passives, and fast is ff at 1.32 V and 70 C with bcs passives. The timing core (comparator, source pair, switches and capacitors with the wires between them) ran as its drawn and extracted netlist in every row. The bias, the resistor and the phase block ran as schematics with floorplan wire loads on the nets between the blocks, which is why signoff calls the rows of the whole timer "met on the schematic". The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | tt | slow | fast | Worst, margin | Status |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below are those that `signoff run` printed when `.ci/run` ran on a f
 | test-mode count error on three mismatch samples (counts) | at most 3 | 0.555, 0.097, 0.725 | | | 0.725 on sample 3, 2.28 | met |
 | comparator delay (% of the half period) | at most 1 | 0.885 | 0.992 | 0.788 | 0.992 at slow, 0.008 | met |
 | bias settling after EN (us) | at most 60 | 23.12 | 27.38 | 19.97 | 27.38 at slow, 32.6 | met |
-| model period against the timer (%) | at most 0.5 | 0.0077 | 0.050 | 0.052 | 0.052 at fast, 0.45 | met |
+| model period against the timer (%) | at most 0.5 | 0.0074 | 0.050 | 0.052 | 0.052 at fast, 0.45 | met |
 | Allan deviation at 1 s, model estimate from .noise (ppm) | at most 50 (stretch) | 15.1 | 20.0 | 11.2 | 20.0 at slow, 30.0 | met |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | routed test logic: slack at slow, slack at fast (ns), violations | at least 0, at least 0, 0 | 0.394, 0.133, 0 | | | 0.133 at fast (hold) | met |
@@ -55,7 +55,7 @@ The configuration of the whole timer, signoff/cuatick.toml, ended in SIGNOFF PAS
 | comparator offset sigma, 30 samples at tt (mV) | at most 6 | 10.07 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-CI took 1344 s on this machine's 8 cores. A second CI run on commit 14d89f6, after the power and model benches came to share their setup and the testmode bench's TEST edge became one parameter, printed the same figures and verdicts and took 1432 s. The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF, and the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values. period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The open row above, the comparator delay at two crossings of the specification's ranges (doc/crossings.md) and the datasheet's screen limit on NA − NB are listed in signoff/pending with their reasons. The model and its figures are described in doc/model.md.
+CI took 1536 s on this machine's 8 cores, against 1344 s and 1432 s on commits 44eeeb5 and 14d89f6. The model bench now runs its blocks at 0 C, 27 C and 70 C for the screen limit, and its whole-timer run took 126 s to 181 s in this run against 63 s to 87 s in the runs at commit 62a4130 described in doc/model.md. The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF, and the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values. period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons. The datasheet gives the test-mode screen limit, |NA − NB| at most 1,509 counts at 27 C, which the model derives from the drift that offset and mismatch add over 0 C to 70 C. The model and its figures are described in doc/model.md.
 
 ## Use
 
@@ -65,7 +65,7 @@ CI took 1344 s on this machine's 8 cores. A second CI run on commit 14d89f6, aft
 
 `python3 doc/datasheet_plots.py build/signoff/cuatick/spec LABEL` redraws the datasheet's curves from the run folders of a `signoff run` of cuatick.toml, with LABEL naming that run.
 
-Three targets are run by hand and are not part of CI. `make modes` runs the mode changes (the supply rising with EN high at every corner, EN dropped in each phase, TEST raised and dropped in both phases of a frame, and TEST high with TCLK idle). `make crossings` runs the bias, comparator and period benches at the four crossings of the specification's ranges listed in doc/crossings.md. `make comparator-mc` runs the comparator's trip search on 200 mismatch samples of the drawn core.
+Four targets are run by hand and are not part of CI. `make modes` runs the mode changes (the supply rising with EN high at every corner, EN dropped in each phase, TEST raised and dropped in both phases of a frame, and TEST high with TCLK idle). `make crossings` runs the bias, comparator and period benches at the four crossings of the specification's ranges listed in doc/crossings.md. `make comparator-mc` runs the comparator's trip search on 200 mismatch samples of the drawn core, and `make matching-mc` measures α and β on 200 mismatch samples, which bound the dies of the datasheet's screen limit.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with XSPICE d_cosim and Icarus), Icarus Verilog, Yosys, KLayout with its Python (`PYTHON_EXE`), the IHP SG13G2 kit under `PDK_ROOT`, and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
 

@@ -21,7 +21,8 @@ Every parameter comes from a simulation made in the same run, at the corner, wit
 | Parameter | Symbol | Run | Measurement |
 |---|---|---|---|
 | resistor | R | statics | V(RT) over the current through the resistor, in phase 0 held at the threshold |
-| source currents | I1(V), I2(V) | statics | dc sweep of the ramp node from 0 to 0.3 V, its switch to the capacitor open |
+| source currents | I1(V), I2(V) | statics | dc sweep of the ramp node from 0 to 0.45 V, its switch to the capacitor open |
+| source gain | gm/I | statics | change of the threshold current for ±1 mV on the sources' PBIAS, over the current |
 | switch leakage | Ileak(V) | statics | the same sweep with the switch closed, less the current with it open (S5 or S6 and the capacitor side) |
 | ramp capacitance | C1(V) + Cp1(V), Cp1(V) | statics | current beyond the dc sweep's while the node is forced up at 14 mV/us, switch closed and open, at six levels up to 90% of the threshold |
 | switch resistance | Rs3, Rs4 | statics | (V(hold) − V(RT)) over the current. Rs1 and Rs2 are taken as Rs3 and Rs4, the same stack at the same voltage and current at a decision |
@@ -35,33 +36,40 @@ The swap run opens the loop at COMP. The core's comparator drives a copy of the 
 
 ## Results
 
-`signoff sim signoff/cuatick.toml model --corner CORNER --samples 0` at commit 62a4130, one corner a run, on the extracted timing core:
+The model bench printed these figures in the CI run on commit 661cab6, one run a corner, on the extracted timing core:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | R (MOhm) | 3.839 | 4.273 | 3.417 |
-| I1 = I2 at 0.1 V, leakage included (nA) | 50.85 | 38.05 | 70.85 |
+| I1 = I2 at 0.1 V, leakage included (nA) | 50.86 | 38.05 | 70.85 |
 | C1 = C2 (pF) | 3.887 | 4.261 | 3.508 |
-| Cp1, Cp2 (fF) | 9.99, 9.99 | 10.05, 10.01 | 11.96, 12.00 |
-| Rs3 = Rs4 (kOhm) | 5.60 | 8.38 | 4.78 |
+| Cp1, Cp2 (fF) | 9.98, 9.99 | 10.05, 10.01 | 11.96, 12.00 |
+| Rs3 = Rs4 (kOhm) | 5.60 | 8.41 | 4.77 |
 | Vos (mV) | −3.56 | −1.35 | −9.15 |
 | td,rise, td,fall (ns) | 128.8, 130.2 | 170.8, 179.9 | 90.4, 91.2 |
 | tphase,0, tphase,1 (ns) | 1.70, 0.81 | 2.27, 1.77 | 2.07, −0.02 |
-| tshare,0, tshare,1 (ns) | −38.1, −38.2 | −42.7, −42.5 | −40.7, −40.8 |
-| tdrive,0, tdrive,1 (ns) | 8.3, 7.7 | 13.1, 15.6 | 13.9, 12.3 |
-| held-node lift, phase 0 and 1 (mV) | 0.326, 0.292 | 0.286, 0.267 | 0.681, 0.642 |
-| Vtrip,0, Vtrip,1 (mV) | 192.26, 199.35 | 161.84, 164.52 | 233.45, 251.71 |
-| t0 model, timer (us) | 14.810, 14.810 | 18.275, 18.285 | 11.645, 11.636 |
-| T model, timer (us) | 30.163, 30.165 | 36.863, 36.881 | 24.195, 24.183 |
-| period_error_pct (limit 0.5) | 0.0077 | 0.050 | 0.052 |
+| tshare,0, tshare,1 (ns) | −38.1, −38.1 | −42.7, −42.6 | −40.7, −40.8 |
+| tdrive,0, tdrive,1 (ns) | 8.3, 7.7 | 13.3, 15.7 | 13.8, 12.4 |
+| held-node lift, phase 0 and 1 (mV) | 0.326, 0.292 | 0.285, 0.267 | 0.681, 0.642 |
+| Vtrip,0, Vtrip,1 (mV) | 192.27, 199.36 | 161.84, 164.53 | 233.46, 251.72 |
+| t0 model, timer (us) | 14.810, 14.810 | 18.275, 18.285 | 11.645, 11.637 |
+| T model, timer (us) | 30.163, 30.165 | 36.863, 36.881 | 24.196, 24.183 |
+| period_error_pct (limit 0.5) | 0.0074 | 0.050 | 0.052 |
 | allan_ppm at 1 s (stretch limit 50) | 15.1 | 20.0 | 11.2 |
 | Allan deviation at 1 ms, 10 s (ppm) | 428, 6.0 | 524, 7.6 | 343, 5.8 |
 | at 1 s: comparator, resistor, sources alone (ppm) | 6.9, 2.2, 9.7 | 7.8, 3.0, 12.2 | 5.2, 2.3, 8.2 |
-| bench run, wall and CPU (s) | 83, 140 | 69, 116 | 92, 131 |
+| NA − NB for each mV of offset (counts) | 40.2 | 58.8 | 26.1 |
+| sources' gm/I (1/V) | 9.68 | 11.51 | 7.79 |
+| drift of the nominal die over 0 C to 70 C (%) | 0.123 | 0.197 | 0.054 |
+| screen limit on abs(NA − NB) at 27 C (counts) | 2,243 | 2,714 | 1,509 |
+| offset of the die at the limit, from nominal (mV) | 54.1 | 47.8 | 49.8 |
+| whole-timer run (s) | 181 | 131 | 126 |
 
-The CI run on commit 44eeeb5 printed the same figures. It also printed testmode_counts_per_mv, the change of NA − NB for each millivolt of comparator offset, which the model takes from its own half periods with the offset moved by 0.1 mV in both phases: 40.2, 58.8 and 26.1 counts at tt, slow and fast.
+The change of NA − NB for each millivolt of comparator offset (testmode_counts_per_mv) comes from the model's own half periods with the offset moved by 0.1 mV in both phases. At every corner the die at the screen limit has α and β at their upper bounds. The model's drift of the nominal die is within 0.015% of the drift row's 0.128%, 0.204% and 0.069% in the same run.
 
-The whole timer's transient (bench/period.spice) takes most of each run, 63 s to 87 s, and runs beside the block runs, which take 40 s to 56 s together. Leakage is left out of the table because its split from the source current is not clean. With the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
+The whole timer's transient (bench/period.spice) takes most of each run and runs beside the block runs, which take two temperatures at a time. Before the runs at 0 C and 70 C were added (commit 62a4130), period_error_pct read 0.0077% at tt, and the switch resistance and the drive delays at slow and fast differed from the figures above by up to 0.4% and 0.2 ns.
+
+Leakage is left out of the table because its split from the source current is not clean. With the switch to the capacitor open, the capacitor floats and the open sweep still loses a few picoamperes through S1 and S5 in series, so leakage_pa reads −14 pA to 0.4 pA. The ramp itself uses the closed sweep, which is the ramp's own condition.
 
 ## Allan deviation
 
@@ -74,3 +82,12 @@ allan_ppm is an estimate from .noise, which is all that ngspice offers for a clo
 The model draws 2^22 half periods (about a minute of the clock) with seed 1. The slow part of each noise, up to half the half-period rate, is one sequence shaped by its spectrum, and it enters equations (5) and (6) in both phases, so the swap cancels a common current and the comparator's offset to first order as it does in the timer. A decision also sees the resistor's and the comparator's noise from half the half-period rate up to the comparator's noise bandwidth, taken as ln 2/(4·td), and this is added as white noise at each decision. The source current is averaged over its own ramp, but the held node follows the other source's current through R up to the node's own corner, which is taken from the roll-off of the resistor's thermal noise. That part, mostly the bias reference's noise common to both sources, does not cancel between threshold and ramp and is the largest term at 1 s. The Allan deviation is equation (10) of Section II-D over averaging times from 1 ms to 10 s, and allan.csv in the run's folder holds the curve for each term alone and for all of them.
 
 The figure is for the nominal die, whose α and β are near zero, so the flicker of the offset and of the differential current cancels almost completely. A die with mismatch reads higher. The switches, the phase block and the bias reference's own noise outside the sources and PBIASC are not in the estimate.
+
+## Temperature and the screen limit
+
+Mismatch and offset leave a residue in the period, T ≈ 2RC·(1 + 2αβ + 2β² + (Vos/IR)·(α+β)), with C1 = C(1+α), C2 = C(1−α), I1 = I(1−β) and I2 = I(1+β). It is small, but it changes with temperature as IR, β and the comparator's own offset do, so a die with a large offset drifts differently from the nominal die. The bench therefore runs the statics, comparator and swap runs at 0 C, 27 C and 70 C at the corner's process and supply, the corner's own temperature with signoff's header and the others with a copy of it at the new temperature. The noise run and the whole timer run only at the corner.
+
+A die is the nominal phases at each temperature with the capacitor curves scaled by 1 ± α, the source curves and the held currents by 1 ∓ β, and the offset moved by the same amount in both phases. The offset is held over temperature, as a threshold mismatch of the input pair would be, and β follows the sources' gm/I, as a threshold mismatch of the sources would. The residue's drift is the largest change, over 0 C and 70 C, of the die's period against its own period at 27 C, less the nominal die's.
+
+The screen limit is the smallest |NA − NB| at 27 C of any die whose residue drift reaches 0.1% of the period, a twentieth of the drift limit. The search runs over |α| up to 0.056% and |β| up to 1.32%, four times their sigma over 200 mismatch samples of the extracted core at tt (`make matching-mc` at commit 661cab6: 0.0139% and 0.331%), and over offsets of either sign up to half the smaller threshold. Above 90% of the threshold the capacitance curve holds its last point. The error is small, because the kit models the MIM capacitor without a voltage coefficient and the node's own 10 fF to 12 fF are under 0.3% of it. A die that reaches the end of the offset span within the budget limits the screen there, and the bench then prints screen_bounded = 0.
+

@@ -158,9 +158,6 @@ class Blocks:
     phase0: model.Side
     phase1: model.Side
     side0: dict
-    offset: float
-    delay_rise: float
-    delay_fall: float
     lag: float
 
     @property
@@ -188,12 +185,12 @@ def blocks(header, netlist, vdd, folder, seconds, tag=""):
             text = text.replace(f" {name}.txt", f" {name}{number}{tag}.txt")
         logs.append(simulate(f"statics{number}{tag}", text, folder, seconds))
     side0, side1 = statics(logs[0], folder, f"0{tag}"), statics(logs[1], folder, f"1{tag}")
-    comparator = simulate(f"comparator{tag}", compose(ROOT / "bench/comparator.spice", header, netlist, {"vdd": vdd}),
-                          folder, seconds)
-    offset = figure(comparator, "offset_mv", f"comparator{tag}") * 1e-3
-    delay_rise = figure(comparator, "delay_rise_ns", f"comparator{tag}") * 1e-9
-    delay_fall = figure(comparator, "delay_fall_ns", f"comparator{tag}") * 1e-9
-    edge = (figure(comparator, "comp_rise_ns", f"comparator{tag}") + figure(comparator, "comp_fall_ns", f"comparator{tag}")) / 2
+    run = f"comparator{tag}"
+    comparator = simulate(run, compose(ROOT / "bench/comparator.spice", header, netlist, {"vdd": vdd}), folder, seconds)
+    offset = figure(comparator, "offset_mv", run) * 1e-3
+    delay_rise = figure(comparator, "delay_rise_ns", run) * 1e-9
+    delay_fall = figure(comparator, "delay_fall_ns", run) * 1e-9
+    edge = (figure(comparator, "comp_rise_ns", run) + figure(comparator, "comp_fall_ns", run)) / 2
 
     # The ramp drags the input pair's common source, whose gate capacitance on the held side then
     # lifts the held node above its dc level, read at the trip of the forced ramp and per V/s.
@@ -218,18 +215,19 @@ def blocks(header, netlist, vdd, folder, seconds, tag=""):
     # comparator should decide, so its kick lands on the old ramp node as in the loop, and the
     # lag between the two is printed. A run that placed the edges at the core's own edges moved
     # the drive delay by 0.03 ns at tt.
-    fall = phase1.ramp.time(phase1.start, phase1.threshold) + delay_fall
+    fall = phase1.ramp_time + delay_fall
     rise = fall + phase0.ramp_time + delay_rise
-    swap = simulate(f"swap{tag}", compose(ROOT / "model/swap.spice", header, netlist,
-                                          {"vdd": vdd, "t_fall": f"{fall:.6e}", "t_rise": f"{rise:.6e}",
-                                           "edge": f"{edge:.3f}n"}), folder, seconds)
-    lag = figure(swap, "comp_fall", f"swap{tag}") - figure(swap, "core_fall", f"swap{tag}")
+    run = f"swap{tag}"
+    swap = simulate(run, compose(ROOT / "model/swap.spice", header, netlist,
+                                 {"vdd": vdd, "t_fall": f"{fall:.6e}", "t_rise": f"{rise:.6e}",
+                                  "edge": f"{edge:.3f}n"}), folder, seconds)
+    lag = figure(swap, "comp_fall", run) - figure(swap, "core_fall", run)
     for side, comp, gate, sample, volts in ((phase0, "comp_fall", "gate_a", "sample_a", "v1_sample"),
                                            (phase1, "comp_rise", "gate_b", "sample_b", "v2_sample")):
-        began = model.effective_start(side.ramp, side.start, figure(swap, sample, f"swap{tag}"), figure(swap, volts, f"swap{tag}"))
-        side.phase_delay = figure(swap, gate, f"swap{tag}") - figure(swap, comp, f"swap{tag}")
-        side.drive_delay = began - figure(swap, gate, f"swap{tag}") - side.sharing_delay
-    return Blocks(phase0, phase1, side0, offset, delay_rise, delay_fall, lag)
+        began = model.effective_start(side.ramp, side.start, figure(swap, sample, run), figure(swap, volts, run))
+        side.phase_delay = figure(swap, gate, run) - figure(swap, comp, run)
+        side.drive_delay = began - figure(swap, gate, run) - side.sharing_delay
+    return Blocks(phase0, phase1, side0, lag)
 
 
 def main():
@@ -257,7 +255,8 @@ def main():
                                             f"_{celsius:g}c")
             found = {celsius: run.result() for celsius, run in runs.items()}
         here = found[corner]
-        phase0, phase1, side0, offset = here.phase0, here.phase1, here.side0, here.offset
+        phase0, phase1, side0 = here.phase0, here.phase1, here.side0
+        offset = phase0.offset
 
         # noise of each block on its own, at the corner
         load = side0["hold_level"] / side0["hold_current"]
@@ -291,7 +290,6 @@ def main():
 
     # screen limit on NA - NB, read at the tester's temperature, over offsets up to half the threshold
     temperatures = {celsius: found[celsius].temperature for celsius in SCREEN_TEMPERATURES}
-    periods = {celsius: model.period(point.phase0, point.phase1) for celsius, point in temperatures.items()}
     span = 0.5 * min(min(point.phase0.threshold, point.phase1.threshold) for point in temperatures.values())
     screen = model.screen_limit(temperatures, TESTER_TEMPERATURE, ALPHA_BOUND, BETA_BOUND, DRIFT_BUDGET, span)
 
@@ -317,7 +315,7 @@ def main():
         "leakage_pa": float(np.interp(phase0.threshold, phase0.ramp.volts, phase0.ramp.leakage)) * 1e12,
         "switch_s3_kohm": phase1.hold_switch / 1e3, "switch_s4_kohm": phase0.hold_switch / 1e3,
         "offset_mv": offset * 1e3,
-        "delay_rise_ns": here.delay_rise * 1e9, "delay_fall_ns": here.delay_fall * 1e9,
+        "delay_rise_ns": phase0.comparator_delay * 1e9, "delay_fall_ns": phase1.comparator_delay * 1e9,
         "swap_lag_ns": here.lag * 1e9,
         "phase_delay_0_ns": phase0.phase_delay * 1e9, "phase_delay_1_ns": phase1.phase_delay * 1e9,
         "sharing_delay_0_ns": phase0.sharing_delay * 1e9, "sharing_delay_1_ns": phase1.sharing_delay * 1e9,
@@ -334,7 +332,8 @@ def main():
         "period_error_pct": abs(predicted - period_us) / period_us * 100,
         "testmode_counts_per_mv": model.testmode_counts_per_mv(phase0, phase1),
         "source_gain_per_v": side0["source_gain"],
-        "model_drift_pct": max(abs(periods[celsius] / periods[TESTER_TEMPERATURE] - 1) for celsius in periods) * 100,
+        "model_drift_pct": max(abs(point.period / temperatures[TESTER_TEMPERATURE].period - 1)
+                               for point in temperatures.values()) * 100,
         "screen_limit_counts": screen.limit_counts,
         "screen_offset_mv": screen.offset * 1e3, "screen_alpha_pct": screen.alpha * 100,
         "screen_beta_pct": screen.beta * 100, "screen_bounded": int(screen.bounded),

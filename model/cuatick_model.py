@@ -7,6 +7,8 @@ as its own term.
 """
 
 from dataclasses import dataclass, replace
+from functools import cached_property
+from itertools import product
 
 import numpy as np
 from scipy.integrate import quad
@@ -128,6 +130,10 @@ class Temperature:
     phase1: Side
     source_gain: float
 
+    @cached_property
+    def period(self):
+        return period(self.phase0, self.phase1)
+
 
 def residue_drift(temperatures, reference, alpha, beta, offset):
     """The change that mismatch and offset make to the period's drift from the reference temperature.
@@ -136,10 +142,9 @@ def residue_drift(temperatures, reference, alpha, beta, offset):
     mismatch does.
     """
     base = temperatures[reference]
-    nominal = {celsius: period(point.phase0, point.phase1) for celsius, point in temperatures.items()}
     moved = {celsius: period(*die(point.phase0, point.phase1, alpha, beta * point.source_gain / base.source_gain, offset))
              for celsius, point in temperatures.items()}
-    return max(abs(moved[celsius] / moved[reference] - nominal[celsius] / nominal[reference]) for celsius in temperatures)
+    return max(abs(moved[celsius] / moved[reference] - point.period / base.period) for celsius, point in temperatures.items())
 
 
 @dataclass
@@ -157,28 +162,26 @@ def screen_limit(temperatures, reference, alpha_bound, beta_bound, budget, span,
     end of the span within the budget limits the screen there."""
     point = temperatures[reference]
     worst = None
-    for alpha in (-alpha_bound, 0.0, alpha_bound):
-        for beta in (-beta_bound, 0.0, beta_bound):
-            for sign in (-1.0, 1.0):
-                def excess(offset):
-                    return residue_drift(temperatures, reference, alpha, beta, sign * offset) - budget
+    for alpha, beta, sign in product((-alpha_bound, 0.0, alpha_bound), (-beta_bound, 0.0, beta_bound), (-1.0, 1.0)):
+        def excess(offset):
+            return residue_drift(temperatures, reference, alpha, beta, sign * offset) - budget
 
-                # the first offset out from zero at which the drift reaches the budget
-                grid = np.linspace(0, span, steps + 1)
-                above = next((index for index, offset in enumerate(grid) if excess(offset) > 0), None)
-                if above is None:
-                    found = Screen(0.0, alpha, beta, sign * span, False)
-                elif above == 0:
-                    found = Screen(0.0, alpha, beta, 0.0, True)
-                else:
-                    low, high = grid[above - 1], grid[above]
-                    for _ in range(halvings):
-                        middle = 0.5 * (low + high)
-                        low, high = (low, middle) if excess(middle) > 0 else (middle, high)
-                    found = Screen(0.0, alpha, beta, sign * low, True)
-                found.limit_counts = abs(testmode_counts(*die(point.phase0, point.phase1, alpha, beta, found.offset)))
-                if worst is None or found.limit_counts < worst.limit_counts:
-                    worst = found
+        # the first offset out from zero at which the drift reaches the budget
+        grid = np.linspace(0, span, steps + 1)
+        above = next((index for index, offset in enumerate(grid) if excess(offset) > 0), None)
+        if above is None:
+            offset, bounded = span, False
+        elif above == 0:
+            offset, bounded = 0.0, True
+        else:
+            low, high = grid[above - 1], grid[above]
+            for _ in range(halvings):
+                middle = 0.5 * (low + high)
+                low, high = (low, middle) if excess(middle) > 0 else (middle, high)
+            offset, bounded = low, True
+        reading = abs(testmode_counts(*die(point.phase0, point.phase1, alpha, beta, sign * offset)))
+        if worst is None or reading < worst.limit_counts:
+            worst = Screen(reading, alpha, beta, sign * offset, bounded)
     return worst
 
 

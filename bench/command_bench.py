@@ -1,8 +1,9 @@
-"""What signoff hands a command bench, and the ngspice start-up file that the bench's runs share."""
+"""What signoff hands a command bench, the decks in the form that its runs take, and their ngspice start-up file."""
 
 import os
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -11,6 +12,31 @@ def environment():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"]
     return folder, header, netlist, vdd, Path(os.environ["PDK_ROOT"])
+
+
+def compose(deck, header, netlist, params, rewrite=None):
+    """The deck with signoff's models and cells in place of its own includes, and the bench's parameters last
+    so that they win. rewrite(word, line) may return the lines that take a line's place, or None to keep it."""
+    text = deck.read_text().split("\n")
+    lines = [text[0], f".include {header}", f".include {netlist}"]
+    for line in text[1:]:
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".include" and words[1].endswith("cuatick_core.spice"):
+            # the blocks that cuatick_core includes are signoff's cells, so only its own subcircuit is taken
+            core = (ROOT / "spice" / "cuatick_core.spice").read_text().split("\n")
+            lines += [entry for entry in core if not entry.lower().startswith(".include")]
+        elif word == ".include" and "/spice/" in words[1]:
+            continue
+        elif word == ".include":
+            lines.append(f".include {(deck.parent / words[1]).resolve()}")
+        elif word == ".end":
+            continue
+        else:
+            replaced = rewrite(word, line) if rewrite else None
+            lines += [line] if replaced is None else replaced
+    lines += [f".param {name}={value}" for name, value in params.items()] + [".end"]
+    return "\n".join(lines) + "\n"
 
 
 def write_spiceinit(folder, kit):

@@ -11,31 +11,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from command_bench import environment, write_spiceinit  # noqa: E402
+from command_bench import compose, environment, write_spiceinit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {"timer_nw": ROOT / "bench" / "power.spice", "logic_nw": ROOT / "bench" / "power_logic.spice"}
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?\s*$|no such vector", re.I | re.M)
-
-
-def compose(deck, header, netlist, vdd):
-    """The deck with signoff's models and cells in place of its own includes, the supply last so that it wins."""
-    lines = [deck.read_text().split("\n")[0], f".include {header}", f".include {netlist}"]
-    for line in deck.read_text().split("\n")[1:]:
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".include" and line.split()[1].endswith("cuatick_core.spice"):
-            # the blocks that cuatick_core includes are signoff's cells, so only its own subcircuit is taken
-            core = (ROOT / "spice" / "cuatick_core.spice").read_text().split("\n")
-            lines += [text for text in core if not text.lower().startswith(".include")]
-        elif word == ".include":
-            lines.append(f".include {(deck.parent / line.split()[1]).resolve()}")
-        elif word == ".end":
-            continue
-        else:
-            lines.append(line)
-    lines += [f".param vdd={vdd}", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def simulate(name, text, folder):
@@ -61,8 +42,8 @@ def main():
     write_spiceinit(folder, kit)
 
     try:
-        timer = simulate("timer_nw", compose(DECKS["timer_nw"], header, netlist, vdd), folder)
-        logic = simulate("logic_nw", compose(DECKS["logic_nw"], header, kit / STANDARD_CELLS, vdd), folder)
+        timer = simulate("timer_nw", compose(DECKS["timer_nw"], header, netlist, {"vdd": vdd}), folder)
+        logic = simulate("logic_nw", compose(DECKS["logic_nw"], header, kit / STANDARD_CELLS, {"vdd": vdd}), folder)
     except (OSError, RuntimeError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1

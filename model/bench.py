@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "bench")]
 import cuatick_model as model  # noqa: E402
+import command_bench  # noqa: E402
 from command_bench import environment, write_spiceinit  # noqa: E402
 
 # The statics runs start some sweeps from a transient operating point after gmin and source stepping
@@ -54,29 +55,16 @@ class Failed(Exception):
 
 
 def compose(deck, header, netlist, params, mirror=False):
-    """The deck with signoff's models and cells in place of its own includes, and the bench's parameters last."""
-    text = deck.read_text().split("\n")
-    lines = [text[0], f".include {header}", f".include {netlist}"]
-    for line in text[1:]:
-        words = line.split()
-        word = words[0].lower() if words else ""
-        if word == ".include" and words[1].endswith("cuatick_core.spice"):
-            core = (ROOT / "spice" / "cuatick_core.spice").read_text().split("\n")
-            lines += [entry for entry in core if not entry.lower().startswith(".include")]
-        elif word == ".include" and "/spice/" in words[1]:
-            continue
-        elif word == ".include":
-            lines.append(f".include {(deck.parent / words[1]).resolve()}")
-        elif word == ".end":
-            continue
-        elif mirror and word == "xdut":
-            lines.append(" ".join(MIRROR.get(name, name) for name in words))
-        elif word == "print" and words[1:2] == ["offset_mv"]:
-            lines += [COMP_EDGE, line]
-        else:
-            lines.append(line)
-    lines += [f".param {name}={value}" for name, value in params.items()] + [".end"]
-    return "\n".join(lines) + "\n"
+    """The deck as its run takes it, mirrored for phase 1, with COMP's edge measured beside the comparator's offset."""
+
+    def rewrite(word, line):
+        if mirror and word == "xdut":
+            return [" ".join(MIRROR.get(name, name) for name in line.split())]
+        if word == "print" and line.split()[1:2] == ["offset_mv"]:
+            return [COMP_EDGE, line]
+        return None
+
+    return command_bench.compose(deck, header, netlist, params, rewrite)
 
 
 def start(name, text, folder):

@@ -47,7 +47,7 @@ class Scratch(unittest.TestCase):
 
 class Compose(unittest.TestCase):
     def test_core_without_its_blocks(self):
-        text = power.compose(power.DECKS["timer_nw"], "/run/header.spice", "/run/cells.spice", "1.08")
+        text = power.compose(power.DECKS["timer_nw"], "/run/header.spice", "/run/cells.spice", {"vdd": "1.08"})
         lines = text.split("\n")
         self.assertEqual(lines[0], "cuatick average power of the timer")
         self.assertEqual(lines[1:3], [".include /run/header.spice", ".include /run/cells.spice"])
@@ -55,12 +55,12 @@ class Compose(unittest.TestCase):
         self.assertFalse([line for line in lines if "cuatick_bias.spice" in line or "cuatick_timing.spice" in line])
 
     def test_corner_supply_wins(self):
-        lines = power.compose(power.DECKS["timer_nw"], "h", "n", "1.08").rstrip("\n").split("\n")
+        lines = power.compose(power.DECKS["timer_nw"], "h", "n", {"vdd": "1.08"}).rstrip("\n").split("\n")
         self.assertEqual(lines[-2:], [".param vdd=1.08", ".end"])
         self.assertLess(lines.index(".param vdd=1.2"), lines.index(".param vdd=1.08"))
 
     def test_routed_logic_by_absolute_path(self):
-        text = power.compose(power.DECKS["logic_nw"], "h", "n", "1.2")
+        text = power.compose(power.DECKS["logic_nw"], "h", "n", {"vdd": "1.2"})
         self.assertIn(f".include {ROOT / 'build' / 'flow' / 'cuatick_test_routed.spice'}\n", text)
 
 

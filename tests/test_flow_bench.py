@@ -2,11 +2,12 @@ import contextlib
 import importlib.util
 import io
 import os
-import stat
 import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
+
+import fake_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -50,12 +51,7 @@ class Bench(unittest.TestCase):
         scratch = tempfile.TemporaryDirectory(prefix="flow_bench.")
         self.addCleanup(scratch.cleanup)
         self.folder = Path(scratch.name)
-        tools = self.folder / "tools"
-        tools.mkdir()
-        for name, text in (("openroad", FAKE_OPENROAD), ("klayout", FAKE_KLAYOUT)):
-            fake = tools / name
-            fake.write_text(text)
-            fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+        tools = fake_tools.install(self.folder, {"openroad": FAKE_OPENROAD, "klayout": FAKE_KLAYOUT})
 
         self.results = self.folder / "results"
         self.reports = self.folder / "reports"

@@ -2,11 +2,12 @@ import contextlib
 import importlib.util
 import io
 import os
-import stat
 import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
+
+import fake_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,11 +28,7 @@ class Scratch(unittest.TestCase):
         scratch = tempfile.TemporaryDirectory(prefix="power.")
         self.addCleanup(scratch.cleanup)
         self.folder = Path(scratch.name)
-        tools = self.folder / "tools"
-        tools.mkdir()
-        fake = tools / "ngspice"
-        fake.write_text(FAKE_NGSPICE)
-        fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+        tools = fake_tools.install(self.folder, {"ngspice": FAKE_NGSPICE})
         self.environment = {"PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(self.folder),
                             "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2",
                             "PDK_ROOT": "/nokit"}

@@ -55,7 +55,7 @@ The configuration of the whole timer, signoff/cuatick.toml, ended in SIGNOFF PAS
 | comparator offset sigma, 30 samples at tt (mV) | at most 6 | 10.07 | open |
 | layout fault quad_gate_via_missing | caught by LVS | caught | met |
 
-CI took 1536 s on this machine's 8 cores, against 1344 s and 1432 s on commits 44eeeb5 and 14d89f6. The model bench now runs its blocks at 0 C, 27 C and 70 C for the screen limit, and its whole-timer run took 126 s to 181 s in this run against 63 s to 87 s in the runs at commit 62a4130 described in doc/model.md. A second CI run on commit 62a6bee, which changed only the documents and made CI print signoff/pending at its end, printed the same figures and verdicts in 1492 s. The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF, and the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values. period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons. The datasheet gives the test-mode screen limit, |NA − NB| at most 1,509 counts at 27 C, which the model derives from the drift that offset and mismatch add over 0 C to 70 C. The model and its figures are described in doc/model.md.
+CI took 1536 s on this machine's 8 cores, against 1344 s and 1432 s on commits 44eeeb5 and 14d89f6. The model bench now runs its blocks at 0 C, 27 C and 70 C for the screen limit, and its whole-timer run took 126 s to 181 s in this run against 63 s to 87 s in the runs at commit 62a4130 described in doc/model.md. A second CI run on commit 62a6bee, which changed only the documents and made CI print signoff/pending at its end, printed the same figures and verdicts in 1492 s. A third, on commit d191fe5, after the power and model benches came to compose their decks through one function, printed the same figures and verdicts in 1750 s, close to the 30-minute aim. In that run the drawn core's benches, which the change did not touch, also took longer than in the second (125 s against 108 s). The comparator offset over 200 samples (`make comparator-mc` at commit 8f328d3) has a sigma of 10.85 mV, and no sample failed to trip. The capacitor array is shielded, so that C1 and C2 couple by 1.32 fF instead of 24 fF, and the design notes tell how that coupling made test mode misread the offset. Since the array changed, the extracted devices come in a new order and the mismatch samples draw new values. period_sigma reads 0.00235 against 0.00140 before, and these runs do not tell the new draws apart from the change of the array. The open row above and the comparator delay at two crossings of the specification's ranges (doc/crossings.md) are listed in signoff/pending with their reasons. The datasheet gives the test-mode screen limit, |NA − NB| at most 1,509 counts at 27 C, which the model derives from the drift that offset and mismatch add over 0 C to 70 C. The model and its figures are described in doc/model.md.
 
 ## Use
 

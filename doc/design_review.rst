@@ -214,7 +214,7 @@ The drawn and signed-off timer was reviewed again, and the findings R25 to R32 a
    * - R29
      - A screen limit in counts is scaled to one corner, so good slow dies would fail the fast corner's limit.
      - medium
-     - The model bench derives a limit on (NA − NB)/(NA + NB) from the same drift criterion, 0.2825, 0.2803 and 0.2372 at tt, slow and fast. The datasheet gives both and tells a tester to screen on the ratio, at most 0.237 at 27 C.
+     - The model bench derives a limit on (NA − NB)/(NA + NB) from the same drift criterion at each corner. The datasheet's section "Screen limit" gives both limits from one CI run and tells a tester to screen on the ratio.
      - the model bench's screen figures
    * - R30
      - The second stage's mirrors are drawn in a plain row without dummies, and the first-stage loads mirrored instead of interleaved.
@@ -246,6 +246,11 @@ The drawn and signed-off timer was reviewed again, and the findings R25 to R32 a
      - high
      - The timer's transient takes a 100 ns step limit, as the period bench does, and runs to 200 us. The power bench gives 424.8 nW, 268.9 nW and 875.4 nW at tt, slow and fast (working tree after commit 933b835).
      - the power bench at every corner, in the datasheet
+   * - R39
+     - The screen's 0.1% drift bound ignored the delay spread; a whole-timer mismatch sample inside the screen exceeded it.
+     - low
+     - The datasheet bounds the model's dies only and names the delay spread as outside.
+     - none; NA − NB hides it
 
 Mode changes
 ------------

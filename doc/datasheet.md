@@ -77,9 +77,9 @@ The period model gives the sensitivity of NA − NB to the comparator's offset f
 
 ### Screen limit
 
-The offset and the mismatch cancel from the period only to first order. The residue, 2RC·(2αβ + 2β² + (Vos/IR)·(α+β)), changes with temperature as IR, β and the comparator's own offset do, so a die with a large offset drifts differently from the nominal die. A tester should screen on the ratio: a die passes when |NA − NB|/(NA + NB) at 27 C is at most 0.214. No die within the bounds below that reads less adds more than 0.1% of the period, a twentieth of the drift limit, to its drift over 0 C to 70 C. The same criterion gives a limit on |NA − NB| in counts, 1,364 counts at 27 C, but a count limit scales with the half periods, so the smallest one (at fast) would reject good slow dies that the ratio passes.
+The offset and the mismatch cancel from the period only to first order. The residue, 2RC·(2αβ + 2β² + (Vos/IR)·(α+β)), changes with temperature as IR, β and the comparator's own offset do, so a die with a large offset drifts differently from the nominal die. A tester should screen on the ratio: a die passes when |NA − NB|/(NA + NB) at 27 C is at most 0.214. In the model, which varies α, β and the offset and holds the comparator delay at the nominal die's, no die within the bounds below that reads less adds more than 0.1% of the period, a twentieth of the drift limit, to its drift over 0 C to 70 C. The comparator delay's spread from die to die is outside this bound and does not show in NA − NB, because the delay enters both half periods alike. One of eight mismatch samples of the whole timer at tt, with the extracted core, read inside the screen and added more than 0.1% through its delay; that run's deck is not kept in the project. The same criterion gives a limit on |NA − NB| in counts, 1,364 counts at 27 C, but a count limit scales with the half periods, so the smallest one (at fast) would reject good slow dies that the ratio passes.
 
-The model derives both limits at each corner's process and supply from its block runs at 0 C, 27 C and 70 C (model bench, CI run on commit 933b835), and doc/model.md describes the search. It bounds |α| at 0.056% and |β| at 1.32%, four times their sigma over 200 mismatch samples of the extracted core at tt (`make matching-mc` at commit 661cab6: 0.0139% and 0.331%). It holds the offset over temperature and lets β follow the sources' gm/I, as threshold mismatch would. The tester can't tell the process corner, so each limit is the smallest of the three.
+The model derives both limits at each corner's process and supply from its block runs at 0 C, 27 C and 70 C (model bench, CI run on commit 933b835), and the period model's description, section "Temperature and the screen limit", describes the search. It bounds |α| at 0.056% and |β| at 1.32%, four times their sigma over 200 mismatch samples of the extracted core at tt (`make matching-mc` at commit 661cab6: 0.0139% and 0.331%). It holds the offset over temperature and lets β follow the sources' gm/I, as threshold mismatch would. The tester can't tell the process corner, so each limit is the smallest of the three.
 
 | Corner | Ratio limit at 27 C | Counts limit at 27 C | Die at the limits: α, β, offset from nominal | Ratio change per mV of offset | Drift of the nominal die, model (drift row) |
 |---|---|---|---|---|---|

@@ -87,7 +87,7 @@ The figure is for the nominal die, whose α and β are near zero, so the flicker
 
 Mismatch and offset leave a residue in the period, T ≈ 2RC·(1 + 2αβ + 2β² + (Vos/IR)·(α+β)), with C1 = C(1+α), C2 = C(1−α), I1 = I(1−β) and I2 = I(1+β). It is small, but it changes with temperature as IR, β and the comparator's own offset do, so a die with a large offset drifts differently from the nominal die. The bench therefore runs the statics, comparator and swap runs at 0 C, 27 C and 70 C at the corner's process and supply, the corner's own temperature with signoff's header and the others with a copy of it at the new temperature. The noise run and the whole timer run only at the corner.
 
-A die is the nominal phases at each temperature with the capacitor curves scaled by 1 ± α, the source curves and the held currents by 1 ∓ β, and the offset moved by the same amount in both phases. The offset is held over temperature, as a threshold mismatch of the input pair would be, and β follows the sources' gm/I, as a threshold mismatch of the sources would. The residue's drift is the largest change, over 0 C and 70 C, of the die's period against its own period at 27 C, less the nominal die's.
+A die is the nominal phases at each temperature with the capacitor curves scaled by 1 ± α, the source curves and the held currents by 1 ∓ β, and the offset moved by the same amount in both phases. The comparator's delays stay the nominal die's at each temperature. The offset is held over temperature, as a threshold mismatch of the input pair would be, and β follows the sources' gm/I, as a threshold mismatch of the sources would. The residue's drift is the largest change, over 0 C and 70 C, of the die's period against its own period at 27 C, less the nominal die's.
 
 The screen limit is the smallest |NA − NB| at 27 C of any die whose residue drift reaches 0.1% of the period, a twentieth of the drift limit. The search runs over |α| up to 0.056% and |β| up to 1.32%, four times their sigma over 200 mismatch samples of the extracted core at tt (`make matching-mc` at commit 661cab6: 0.0139% and 0.331%), and over offsets of either sign up to half the smaller threshold. Above 90% of the threshold the capacitance curve holds its last point. The error is small, because the kit models the MIM capacitor without a voltage coefficient and the node's own 10 fF to 12 fF are under 0.3% of it. A die that reaches the end of the offset span within the budget limits the screen there, and the bench then prints screen_bounded = 0.
 
@@ -108,4 +108,4 @@ The model bench printed these figures in `signoff sim signoff/cuatick.toml model
 | smallest counts limit, share of the corner's own | 67% | 56% | 100% |
 | smallest ratio limit, share of the corner's own | 84% | 85% | 100% |
 
-A tester cannot tell a die's process corner, so it must apply the smallest of the three limits to every die. It should screen on the ratio, with |NA − NB|/(NA + NB) at most 0.237 at 27 C. On counts, the smallest limit (1,509 at fast) lets a slow die with α and β at their bounds pass only about 25 mV of offset from nominal, against the 47.8 mV that its drift allows, and a tt die about 36 mV against 54.1 mV. On the ratio, the smallest limit lets the same dies pass about 40 mV at slow and 45 mV at tt. These offsets are converted with the changes for each millivolt in the table and are approximate. The ratio also does not depend on TCLK's frequency. Its remaining spread comes from the drift budget itself, which allows 47.8 mV to 54.1 mV of offset, and from IR, which is largest at fast.
+A tester cannot tell a die's process corner, so it must apply the smallest of the three limits to every die, and should screen on the ratio. The datasheet's section "Screen limit" gives the tester's limit, from the CI run that it names. On counts, the smallest limit (1,509 at fast) lets a slow die with α and β at their bounds pass only about 25 mV of offset from nominal, against the 47.8 mV that its drift allows, and a tt die about 36 mV against 54.1 mV. On the ratio, the smallest limit lets the same dies pass about 40 mV at slow and 45 mV at tt. These offsets are converted with the changes for each millivolt in the table and are approximate. The ratio also does not depend on TCLK's frequency. Its remaining spread comes from the drift budget itself, which allows 47.8 mV to 54.1 mV of offset, and from IR, which is largest at fast.
